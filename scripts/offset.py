@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Sense-amplifier offset by bisection"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+TOLERANCE_V = 0.2e-3
+SEARCH_V = (0.05, 0.15)
+DECIDE_AT = "3.2n"
+STOP = "3.4n"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def find_trip(decide, span=SEARCH_V, tolerance=TOLERANCE_V):
+    """Signed input differential (V) at which decide() changes from -1 to +1.
+
+    decide(dv) returns +1 when the amplifier judges INP above INN and -1 otherwise; it raises
+    MeasureError when the read did not resolve.
+    """
+    # bracket the trip point, widening once
+    for limit in span:
+        low, high = -limit, limit
+        below, above = decide(low), decide(high)
+        if below == -1 and above == +1:
+            break
+        if below == above:
+            continue
+        raise MeasureError(f"decision falls as the input rises ({low:+.4f} V gives {below:+d}, "
+                           f"{high:+.4f} V gives {above:+d}): outputs swapped")
+    else:
+        raise MeasureError(f"no trip point within +-{span[-1] * 1e3:.0f} mV")
+
+    # halve the bracket
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if decide(middle) == +1:
+            high = middle
+        else:
+            low = middle
+
+    # confirm the bracket under the same draw
+    if decide(low) != -1 or decide(high) != +1:
+        raise MeasureError("bracket not repeatable: the mismatch draw changed during the search")
+    return 0.5 * (low + high)
+
+
+def summarize(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise MeasureError("at least two trip points are needed for a sigma")
+    mean = sum(values) / len(values)
+    variance = sum((v - mean) ** 2 for v in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)
+
+
+class Ngspice:
+    """One ngspice session in pipe mode, so that one mismatch draw holds through the search."""
+
+    def __init__(self, deck, workdir):
+        program = os.environ.get("HS_NGSPICE", "ngspice")
+        self.process = subprocess.Popen(
+            [program, "-p", deck], cwd=workdir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.log = open(os.path.join(workdir, "offset.log"), "w")
+        self.command(["set num_threads=1"])
+
+    def command(self, lines):
+        self.count += 1
+        mark = f"@@done{self.count}@@"
+        try:
+            for line in lines + [f"echo {mark}"]:
+                self.process.stdin.write(line + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise MeasureError(f"ngspice stopped: {error}")
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                return output
+            output.append(line.rstrip("\n"))
+        raise MeasureError("ngspice ended before answering:\n" + "\n".join(output[-20:]))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def read_value(lines, name):
+    pattern = re.compile(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            return float(match.group(1))
+    raise MeasureError(f"no value for {name}")
+
+
+def column_decider(session, vdd):
+    """decide() for one hs_column read at differential dv."""
+    def decide(dv):
+        lines = session.command([
+            f"alterparam dv={dv:.6e}", "reset", f"tran 5p {STOP}",
+            f"meas tran outp_end find v(outp) at={DECIDE_AT}",
+            f"meas tran outn_end find v(outn) at={DECIDE_AT}"])
+        errors = [line for line in lines if re.search(r"error|fail", line, re.IGNORECASE)]
+        if errors:
+            raise MeasureError(f"ngspice at dv = {dv * 1e3:+.3f} mV: {errors[0]}")
+        outp, outn = read_value(lines, "outp_end"), read_value(lines, "outn_end")
+        print(f"  dv = {dv * 1e3:+8.3f} mV  outp = {outp:.3f} V  outn = {outn:.3f} V", file=sys.stderr)
+        low, high = 0.2 * vdd, 0.8 * vdd
+        if outn < low and outp > high:
+            return +1
+        if outp < low and outn > high:
+            return -1
+        raise MeasureError(f"unresolved read at dv = {dv * 1e3:+.3f} mV "
+                           f"(outp {outp:.3f} V, outn {outn:.3f} V)")
+    return decide
+
+
+DECK = """\
+* hs_column offset search
+.include {header}
+.include {netlist}
+.include {root}/ip/hs_outlatch.spice
+
+.param dv=0
+.param vcm={{vdd - 0.035}}
+.param vnw_fast={{vdd - 0.32}}
+
+* supplies, well held at its fast-mode level
+vvdd vdd 0 {{vdd}}
+vvnw vnw_src 0 {{vnw_fast}}
+rvnw vnw_src vnw 2k
+cvnw vnw 0 1.2p
+
+* bitlines: 250 fF each, set by the sources, floating once the switches open
+vbl0 bl0_src 0 {{vcm + dv/2}}
+vblb0 blb0_src 0 {{vcm - dv/2}}
+vbl1 bl1_src 0 {{vdd}}
+vblb1 blb1_src 0 {{vdd}}
+sbl0 bl0_src bl0 hold 0 hsw
+sblb0 blb0_src blb0 hold 0 hsw
+sbl1 bl1_src bl1 hold 0 hsw
+sblb1 blb1_src blb1 hold 0 hsw
+cbl0 bl0 0 250f
+cblb0 blb0 0 250f
+cbl1 bl1 0 250f
+cblb1 blb1 0 250f
+vhold hold 0 pwl(0 1 0.8n 1 0.85n 0)
+.model hsw sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* controls: precharge off, pair 0 selected, sense enable at 2 ns
+vpre pre_n 0 {{vdd}}
+vs0 s0 0 {{vdd}}
+vs0n s0_n 0 0
+vs1 s1 0 0
+vs1n s1_n 0 {{vdd}}
+vsae sae_src 0 pwl(0 0 2n 0 2.08n {{vdd}})
+rsae sae_src sae 50
+
+xcol bl0 blb0 bl1 blb1 pre_n s0 s0_n s1 s1_n sae outp outn vnw vdd 0 hs_column
+xlat outn outp q qb vdd 0 hs_outlatch
+cq q 0 10f
+cqb qb 0 10f
+
+.save v(outp) v(outn)
+.options method=gear
+.end
+"""
+
+
+def measure_column():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise MeasureError(f"{name} names no file: {os.environ[name]}")
+    workdir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = os.path.join(workdir, "offset.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                 netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd()))
+
+    print(f"offset search, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}", file=sys.stderr)
+    session = Ngspice(deck, workdir)
+    try:
+        trip = find_trip(column_decider(session, vdd))
+    finally:
+        session.close()
+    return trip
+
+
+def read_numbers(path):
+    values = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            try:
+                values.append(float(text))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {text!r}")
+    return values
+
+
+def main(argv):
+    try:
+        if len(argv) == 3 and argv[1] == "stats":
+            mean, sigma = summarize(read_numbers(argv[2]))
+            print(f"trip_mean_mv = {mean:.4g}")
+            print(f"trip_sigma_mv = {sigma:.4g}")
+        elif len(argv) == 1:
+            trip = measure_column()
+            print(f"trip_mv = {trip * 1e3:.4f}")
+        else:
+            print("usage: offset.py            (command bench of signoff)\n"
+                  "       offset.py stats FILE (mean and sigma of trip points, one a line, mV)",
+                  file=sys.stderr)
+            return 2
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
