@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before and after its first revision. Each review worked
+concrete cases through the plan and reported only faults it could show. The tables below keep each
+failing case, its severity, the fix, and the bench or row that covers it. The status of each fix, with
+its figures and runs, is kept in the project's review table (docs/review.md).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The lumped 240 rows leaked equally from both bitlines, so leakage never eroded the
+       differential.
+     - high
+     - hs_rows240 has storage terminals NL and NR; only the bitline that stays high leaks.
+     - sense and slice benches at ff
+   * - DR-2
+     - The lumped capacitor ignored the drawn cells and the 240x devices, about 60 fF extra.
+     - high
+     - Lumped C is 250 fF less those parasitics; benches print cbl_ff.
+     - cbl_ff in sense_fast, sense_lp and slice
+   * - DR-3
+     - The wordline fell at a fixed time, because SAE was internal to the slice.
+     - high
+     - hs_slice brings SAE out; a kit gate drops WL on SAE.
+     - slice and energy benches
+   * - DR-4
+     - No corner had slow NMOS when hot.
+     - high
+     - fs is hot and sf cold; delay and well rows also run at -40 and 105 C.
+     - corner table, rows at both temperatures
+   * - DR-5
+     - Cell, access and write targets were aimed at the wrong skew corner.
+     - medium
+     - Targets aimed at fs for the cell and sf for PMOS paths.
+     - drive bench at every corner
+   * - DR-6
+     - A sink-only follower cannot raise VNW at power-up, so the well sat a diode below VDD.
+     - high
+     - FBB_EN is low while RST_N is low, and the tie holds VNW at VDD.
+     - wellbias bench, row well_forward_bias_peak
+   * - DR-7
+     - A latch that holds its old bit made an unresolved read look correct.
+     - high
+     - Every read flips DOUT; bits count only inside their SAE window.
+     - sense and slice benches
+   * - DR-8
+     - A weak cell gave about 60 mV at SAE and no row saw it.
+     - high
+     - One weak cell is read in the slice; the delay line gives at least 85 mV at fs.
+     - slice, dv_min_mv
+   * - DR-9
+     - Reads after a mode switch and a MODE edge during sensing were never run.
+     - medium
+     - MODE is registered on CLK fall; the slice switches both ways and reads at once.
+     - slice errors, well_startup
+   * - DR-10
+     - EMA 1 in low power could outlast CLK high, so CLK fall reset the SA first.
+     - medium
+     - Budget rule on t_WLT + 1.4 td + 0.2 + 1.6 ns; the slice reads at EMA 1.
+     - slice errors
+   * - DR-11
+     - The forward-bias band could not close over temperature with a plain diode stack.
+     - high
+     - Slope budget of 0 to -0.6 mV/K, cancelled by the follower's Vgs.
+     - well_forward_bias at -40, 27 and 105 C
+   * - DR-12
+     - The offset budget left out the latch pairs.
+     - medium
+     - Budget pair by pair, latch pairs at L 0.3 to 0.4 um.
+     - offset_sigma
+   * - DR-13
+     - Eight SAs firing at once kicked VNW by about 0.6 V.
+     - high
+     - At least 1.2 pF of MOS decap on VNW, 150 fF a column.
+     - wellbias bench with eight columns, fbb_peak_v
+   * - DR-14
+     - The slice with power-up took about 35 minutes a corner.
+     - medium
+     - The slice starts from the generator's operating point and runs about ten cycles.
+     - run times in the review table
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - A delay line that fires too early (0.8 ns at fs with a 10 uA cell gives about 32 mV) passes
+       every row, because the slice has no offset and still reads right, while shipped parts with
+       an 8 mV sigma misread.
+     - high
+     - Each slice read with less than 70 mV of the right sign at the SA inputs when SAE rises is
+       an error, in both modes and at both EMA settings, and dv_min_mv is a row of its own.
+     - slice.errors, row slice_differential
+   * - R2-2
+     - With a decoder that holds row select and WLT into the next cycle, WL = row select AND NOT
+       SAE rises again when SAE falls, and a held WLT fires the next SAE at once.
+     - high
+     - WL = row select AND CLK AND NOT SAE; row select and WLT must fall early in CLK low, so DLY
+       is low before CLK rises. The port table and datasheet state it.
+     - slice bench row driver and timing
+   * - R2-3
+     - Nothing showed that VNW reaches VDD and the generator turns off in low power: a settle to
+       the wrong final value passed.
+     - high
+     - The wellbias bench settles power-up and low power to VDD and prints the low-power supply
+       current, judged by its own row.
+     - wellbias.settle_ns, row well_low_power_current
