@@ -9,8 +9,8 @@ import sys
 
 TOLERANCE_V = 0.2e-3
 SEARCH_V = (0.05, 0.15)
-DECIDE_AT = "3.2n"
-STOP = "3.4n"
+DECIDE_AT = "4.5n"
+STOP = "4.6n"
 
 
 class MeasureError(Exception):
@@ -174,6 +174,9 @@ xcol bl0 blb0 bl1 blb1 pre_n s0 s0_n s1 s1_n sae outp outn vnw vdd 0 hs_column
 xlat outn outp q qb vdd 0 hs_outlatch
 cq q 0 10f
 cqb qb 0 10f
+
+* start the output latch from a defined state, as a held bit
+.ic v(q)=0 v(qb)={{vdd}}
 
 .save v(outp) v(outn)
 .options method=gear
