@@ -230,8 +230,10 @@ meas tran i_lp avg i(vwb) from=520n to=545n
 let i_fast_ua = i_fast * 1e6
 let lp_current_na = i_lp * 1e9
 
-* settle to VDD after power-up and after the switch to low power
+* settle to VDD after power-up and after the switch to low power; power-up counts from the end
+* of the supply ramp (VDD final at 50 ns), as the switches count from their EN edge
 meas tran t_pu when vfb=0.01 cross=last from=0 to=145n
+let t_pu_ramp = max(t_pu - 50n, 0)
 meas tran t_lp when vfb=0.01 cross=last from=400n to=545n
 
 * settle to the fast level after both switches to fast mode
@@ -239,7 +241,7 @@ let err1 = abs(vfb - fbb_v)
 meas tran t_fast1 when err1=0.01 cross=last from=150n to=245n
 let err2 = abs(vfb - fbb_v2)
 meas tran t_fast2 when err2=0.01 cross=last from=550n to=800n
-let settle_ns = max(max(t_pu, t_lp - 400n), max(t_fast1 - 150n, t_fast2 - 550n)) * 1e9
+let settle_ns = max(max(t_pu_ramp, t_lp - 400n), max(t_fast1 - 150n, t_fast2 - 550n)) * 1e9
 
 * overshoot past the new level after the step on and after the step off
 meas tran f_on avg vfb from=880n to=895n
@@ -260,7 +262,7 @@ echo "fbb_fast2_v = $&fbb_v2"
 echo "peak_powerup_v = $&peak_pu"
 echo "peak_read_v = $&peak_read"
 echo "peak_switch_v = $&peak_switch"
-let settle_powerup_ns = t_pu * 1e9
+let settle_powerup_ns = t_pu_ramp * 1e9
 let settle_lp_ns = (t_lp - 400n) * 1e9
 let settle_fast_ns = max(t_fast1 - 150n, t_fast2 - 550n) * 1e9
 echo "settle_powerup_ns = $&settle_powerup_ns"

@@ -122,5 +122,6 @@ Second review
        the wrong final value passed.
      - high
      - The wellbias bench settles power-up and low power to VDD and prints the low-power supply
-       current, judged by its own row.
-     - wellbias.settle_ns, row well_low_power_current
+       current, judged by its own row; settle_ns is also held to the plan's 50 ns target by a row
+       of its own.
+     - wellbias.settle_ns, rows well_low_power_current and well_startup_target

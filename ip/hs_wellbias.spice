@@ -1,32 +1,44 @@
 * N-well forward-bias generator
 
 .subckt hs_wellbias EN VNW VDD VSS
-* Forward bias VDD - VNW = k |Vgs(XMM)| - |Vgs(XMF)|, k = 1 + R2/R1 = 1.25 from one resistor kind.
-* Both PMOS are lvt in moderate inversion, so their threshold and temperature slopes cancel to
-* within about 0.1 mV/K, and their currents scale together with the supply.
+* Forward bias VDD - VNW = k |Vgs(XMM)| - |Vgs(XMF)|, k = 1 + R2/R1 = 7/6 from one resistor kind.
+* Both PMOS are lvt, so their threshold and temperature slopes largely cancel, and their currents
+* scale together with the supply. Settling to 10 mV is set by three things: how soon the mirror
+* gate G follows X, how far the follower may pull VNW ahead of it, and the follower's gm on the
+* wells' load, about 1.9 pF (8 x 170 fF column decap, XCW and the wells).
 
-* reference: PMOS multiplier, |Vgs| times (R1 + R2)/R1 from VDD; R1 four units, R2 one unit
+* reference: PMOS multiplier, |Vgs| times (R1 + R2)/R1 from VDD; R1 six units, R2 one unit.
+* Units of l=100 (about 90 kohm each): half the former 200 um, so G's RC (gates of XMM and XMP
+* behind R1 || R2) is half as long and the mirror turns on while X is still falling
 XMM X G VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XR1A VDD R1A VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR1B R1A R1B VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR1C R1B R1C VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR1D R1C G VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XR2 G X VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XR1A VDD R1A VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR1B R1A R1B VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR1C R1B R1C VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR1D R1C R1D VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR1E R1D R1E VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR1F R1E G VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR2 G X VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* slow X to the pace of G: without it the follower's gate fell before the pull-up came on and
-* the switch to fast mode overshot to 0.41 V at ff
-XCX VDD X VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-
-* stack bias: about 3.6 uA at tt through 230 kohm, off with EN; L=1 keeps low-power leakage at pA
-XRB X B VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* stack bias: about 5.1 uA at tt, 27 C through 185 kohm, of which the stack takes 1.4 uA and XMM
+* 3.7 uA; off with EN; L=1 keeps low-power leakage at pA
+XRB X B VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMEN B EN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* follower bias: 4x the multiplier, 8.6 uA at tt; Vds is only Vfb, so L=1 for a flat mirror
-XMP VNW G VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+* follower bias: 5.25x the multiplier by width, 4.0x in current at tt, 27 C and 3.6x at sf, -40 C
+* (its Vds is only Vfb against XMM's k |Vgs|); 19.5 uA in all at tt, 27 C (budget 20); L=1 as
+* XMM, for a flat mirror
+XMP VNW G VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=10.5 nf=1 ad=3.045 as=3.045 pd=22.08 ps=22.08 m=1
 
-* follower: sinks the pull-up and the wells' forward current; W=7 sets Vfb to 0.32 V at tt
-XMF FD X VNW VNW sky130_fd_pr__pfet_01v8_lvt L=0.5 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1
-XMFEN FD EN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* follower: sinks the pull-up and the wells' forward current. W=16 puts it near weak inversion,
+* for the most gm per uA on the last 10 mV (tail time constant C_VNW/gm, 29 ns at sf, -40 C with
+* the former W=7); its lower |Vgs| is why k is 7/6. Sets Vfb to 0.32 V at tt, 27 C
+XMF FD X VNW VNW sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=33.58 ps=33.58 m=1
+* enable and sink limit: X falls past its final level for a few ns before the mirror catches up,
+* and an unlimited follower (80 to 135 uA) dragged VNW 60 to 100 mV past its level (fbb_peak_v
+* 0.44 V at ff, -40 C). Saturated at two to four times the quiescent current (about 50 uA at tt,
+* 25 uA at ss, 105 C), it slews the well at 18 to 32 mV/ns instead. With a W=21 follower, L=1.0
+* gave 0.404 V at ff, -40 C and L=1.4 gave 81 ns at fs, 105 C; L=1.1 with W=16 sits between
+XMFEN FD EN VSS VSS sky130_fd_pr__nfet_01v8 L=1.1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * park the reference at VDD in low power, so the stack stops drawing at once
 XMXOFF X EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

@@ -295,6 +295,18 @@ def slice_measures(reads):
             access.append(name)
     lines.append(f".meas tran access_ns param='1e9 * {nested('max', access)}'")
     lines.append("")
+
+    # the row driver's kit gate drops WL on SAE: SAE 50% rise to WL 50% fall, every read
+    lines += ["* wordline off: SAE 50% rise to WL 50% fall, worst read"]
+    wl_off = []
+    for number, read in enumerate(reads, start=1):
+        ts = rise(read["cycle"])
+        name = f"wloff{number}"
+        lines.append(f".meas tran {name} trig v(sae) val='vdd/2' rise={number} "
+                     f"targ v(wl{read['row']}) val='vdd/2' fall=1 td={ts:.3f}n")
+        wl_off.append(name)
+    lines.append(f".meas tran wl_off_ns param='1e9 * {nested('max', wl_off)}'")
+    lines.append("")
     return lines
 
 

@@ -4,19 +4,24 @@ Symptom: `signoff sim signoff/habsense.toml offset --corner tt --samples 10` gav
 of 9.26 mV (samples from -19.0 to +8.7 mV), over the specification's 8 mV; the budget in the SA's
 comments adds to 5.9 mV.
 
-Cause, as far as it was traced: with no mismatch the trip point sits at -6.7 mV, and a 10 mV shift
-in series with one gate moved it by 4.1 mV for the input device, 2.0 mV for an NMOS latch device,
-1.4 mV for a PMOS latch device, 2.9 mV for a mux PMOS and 6.6 mV for a mux NMOS (tt, no mismatch,
-the bisection of the offset bench on a copy of the netlist). The 4/0.15 tail pulls XN and XP to
-ground within about 100 ps with the inputs near VDD, so the input pair hands the decision to the
-latch pairs and to the kickback: SAE pulls both SA inputs about 0.5 V down and the mux devices,
-the 0.42/0.15 NMOS among them (about 55 mV threshold sigma), pull them back while the latch decides.
-The offset bench also leaves hs_outlatch at its metastable operating point (Q 0.79 V, QB 0.94 V just
-before SAE), so the latch falls one way during the decision and loads OUTP and OUTN unequally.
+First trace (output latch left at its metastable point, before the offset deck held a bit): with no
+mismatch the trip point sat at -6.7 mV, and a 10 mV shift in series with one gate moved it by 4.1 mV
+for the input device, 2.0 mV for an NMOS latch device, 1.4 mV for a PMOS latch device, 2.9 mV for a
+mux PMOS and 6.6 mV for a mux NMOS. A tail of 1/0.3 with a 2 um mux PMOS gave 9.72 mV over the same
+ten samples and 0.71 ns sense delay (ss, 105 C) and was taken back.
 
-Tried: tail 1/0.3 and mux PMOS 2 um brought the input device's share to 1.1 of its shift, but the
-sigma of the same ten samples was 9.72 mV and the slowest sense delay rose from 0.47 to 0.71 ns
-(ss, 105 C), so that change was taken back.
+Cause, traced again with the output latch holding a bit (the same gate-shift method, tt, no mismatch;
+figures in docs/notes/sa-offset-attempts.md): the NMOS latch pair decided, with 0.86 of its gate shift
+reaching the trip point against 0.80 for the input device. With the inputs 35 mV under VDD and the
+4/0.15 tail pulling the common source to ground, the input devices leave saturation as XN and XP fall,
+so the input pair gains little before the NMOS latch pair conducts, and that pair then acts as a
+second input pair; its 1.5/0.35 devices (about 6.8 mV sigma(Vt)) gave about 8.3 mV of the 9.4 mV
+estimated. The mux PMOS added about 3.3 mV through the kickback recovery; the mux NMOS share was 0.00
+once the output latch held a bit. The NAND output latch also shifted the trip by +-4.79 mV with the
+held bit (docs/notes/sa-outlatch-held-state.md).
 
-Not yet fixed. Next steps: a mux NMOS of about 1/0.3 or none at all, latch pairs at L 0.4 with
-twice the width, and a bench that sets hs_outlatch before the search.
+Fix: tail 2/0.3 (current-limited, so the input pair integrates at a small overdrive before the latch
+takes over), input pair 16/0.3, NMOS latch pair 4/0.35, mux NMOS 0.42/1, and an inverter + NOR output
+latch. `signoff sim signoff/habsense.toml offset --corner tt --samples 50` gives 4.12 mV sigma
+(mean -0.49 mV), within the 5 mV stretch; sense delay 0.72 ns worst (ss, 105 C). Attempts and checks:
+docs/notes/sa-offset-attempts.md.
