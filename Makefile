@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff slice-report
+.PHONY: sim test pytest signoff plots
 
 # slice at tt: pattern written, bits read, access time
 sim:
@@ -21,3 +21,8 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# datasheet plots from the last signoff run (RUN names it in the plots)
+RUN ?= signoff run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/habsense/spec --label "$(RUN)"

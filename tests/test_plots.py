@@ -1,0 +1,56 @@
+"""Datasheet plots: written from a run's figures, refused on missing or garbled input"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import plots  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def make_run(folder, trips=(1.0, -2.0, 0.5), drop_row=None, garble=None):
+    spec = folder / "spec"
+    spec.mkdir()
+    lines = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        for temp in (-40, 105):
+            lines.append(f"sense_delay_fast,{corner} temp={temp},0.5,ns,schematic")
+            lines.append(f"sense_delay_lp,{corner} temp={temp},0.6,ns,schematic")
+        for temp in (-40.0, 27.0, 105.0):
+            lines.append(f"well_forward_bias,{corner} temp={temp},0.31,V,schematic")
+    lines.append("offset_sigma,\"tt, sigma of 3 samples\",1.5,mV,schematic")
+    if drop_row:
+        lines = [line for line in lines if not line.startswith(drop_row + ",")]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    for number, trip in enumerate(trips, start=1):
+        run = spec / "offset" / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        text = f"  dv = +1.0 mV\ntrip_mv = {trip}\n"
+        if garble == number:
+            text = "  dv = +1.0 mV\ntrip_mv = n/a\n"
+        (run / "command.log").write_text(text)
+    return spec
+
+
+def test_writes_three_plots(tmp_path):
+    spec = make_run(tmp_path)
+    out = tmp_path / "img"
+    assert plots.main([str(spec), "--out", str(out), "--label", "test"]) == 0
+    for name in ("sense_delay.png", "forward_bias.png", "offset.png"):
+        assert (out / name).stat().st_size > 1000
+
+
+def test_missing_row_fails(tmp_path):
+    spec = make_run(tmp_path, drop_row="sense_delay_lp")
+    assert plots.main([str(spec), "--out", str(tmp_path / "img")]) == 1
+
+
+def test_garbled_trip_fails(tmp_path):
+    spec = make_run(tmp_path, garble=2)
+    assert plots.main([str(spec), "--out", str(tmp_path / "img")]) == 1
+
+
+def test_missing_values_fails(tmp_path):
+    assert plots.main([str(tmp_path), "--out", str(tmp_path / "img")]) == 1

@@ -54,3 +54,9 @@ Run on the final netlist, after the input devices' source perimeter was correcte
 
 Not run with this design: the energy, wellbias and drive benches, and the offset at corners other
 than tt (the row is at tt only).
+
+## Later resize for energy
+
+The energy row later took the input pair to 16/0.15, the NMOS latch pair to 3/0.35, the PMOS latch
+pair to 1/0.35 and the mux PMOS to 1/0.3; `signoff sim signoff/habsense.toml offset --corner tt
+--samples 50` then gave 4.44 mV sigma. Attempts, shares and checks: docs/notes/col-energy-attempts.md.
