@@ -142,7 +142,7 @@ CDOUT5 dout_5 0 10f
 CDOUT6 dout_6 0 10f
 CDOUT7 dout_7 0 10f
 
-.save v(sae) v(bl0_0) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(dout_6) v(dout_7)
+.save v(sae) v(bl0_0) v(blb0_0) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(dout_6) v(dout_7)
 .save v(xcol0.inp) v(xcol0.inn) v(xcol1.inp) v(xcol1.inn) v(xcol2.inp) v(xcol2.inn) v(xcol3.inp) v(xcol3.inn) v(xcol4.inp) v(xcol4.inn) v(xcol5.inp) v(xcol5.inn) v(xcol6.inp) v(xcol6.inn) v(xcol7.inp) v(xcol7.inn)
 .tran 10p 26.6n
 
@@ -153,6 +153,12 @@ CDOUT7 dout_7 0 10f
 .meas tran vbl_drift0 find v(bl0_0) at=11.35n
 .meas tran vbl_drift1 find v(bl0_0) at=12.5n
 .meas tran cbl_ff param='1e15 * qopen / ((vbl_start - vbl_end) - (vbl_drift0 - vbl_drift1))'
+
+* leakage of the 240 lumped rows (DR-1): column 0's BLB faces storage nodes at 0 (NR = 0) and BL
+* faces VDD (NL = VDD), so only BLB leaks; its fall over the same idle window, in mV per ns
+.meas tran vblb_drift0 find v(blb0_0) at=11.35n
+.meas tran vblb_drift1 find v(blb0_0) at=12.5n
+.meas tran leak_mv_per_ns param='1e3 * (vblb_drift0 - vblb_drift1) / 1.15'
 
 * take the differential at the SA inputs as SAE starts to rise
 .meas tran dv0_1 find par('v(xcol0.inp) - v(xcol0.inn)') when v(sae)={0.1*vdd} rise=2
