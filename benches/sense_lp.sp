@@ -155,10 +155,11 @@ CDOUT7 dout_7 0 10f
 .meas tran cbl_ff param='1e15 * qopen / ((vbl_start - vbl_end) - (vbl_drift0 - vbl_drift1))'
 
 * leakage of the 240 lumped rows (DR-1): column 0's BLB faces storage nodes at 0 (NR = 0) and BL
-* faces VDD (NL = VDD), so only BLB leaks; its fall over the same idle window, in mV per ns
+* faces VDD (NL = VDD), so only BLB leaks; its fall over the same idle window, in mV per ns: the
+* leakage and whatever else moves the floating line
 .meas tran vblb_drift0 find v(blb0_0) at=11.35n
 .meas tran vblb_drift1 find v(blb0_0) at=12.5n
-.meas tran leak_mv_per_ns param='1e3 * (vblb_drift0 - vblb_drift1) / 1.15'
+.meas tran blb_fall_mv_per_ns param='1e3 * (vblb_drift0 - vblb_drift1) / 1.15'
 
 * take the differential at the SA inputs as SAE starts to rise
 .meas tran dv0_1 find par('v(xcol0.inp) - v(xcol0.inn)') when v(sae)={0.1*vdd} rise=2

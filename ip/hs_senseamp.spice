@@ -31,6 +31,9 @@ XLATNN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 
 XLATNP OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 
 * PMOS latch pair in the forward-biased well: 1/0.35, 9.9 mV a device, share 0.02
+* it turns on once the falling output is |Vtp| under VDD (0.90 V, 0.81 V forward-biased, tt),
+* about where the output latch trips: the bias saves 0.6 % of the sense delay, and 2/0.15 or lvt
+* pairs no more than 1 % (docs/notes/sa-fbb-benefit.md)
 XLATPN OUTN OUTP VDD VNW sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XLATPP OUTP OUTN VDD VNW sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 

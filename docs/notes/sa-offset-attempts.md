@@ -60,3 +60,9 @@ than tt (the row is at tt only).
 The energy row later took the input pair to 16/0.15, the NMOS latch pair to 3/0.35, the PMOS latch
 pair to 1/0.35 and the mux PMOS to 1/0.3; `signoff sim signoff/habsense.toml offset --corner tt
 --samples 50` then gave 4.44 mV sigma. Attempts, shares and checks: docs/notes/col-energy-attempts.md.
+
+## PMOS latch pair tried for the well bias
+
+To make fast mode faster, the PMOS latch pair was tried at 2/0.15 (offset sigma 4.37 mV) and as
+pfet_01v8_lvt 1/0.35 (4.31 mV), with `signoff sim signoff/habsense.toml offset --corner tt
+--samples 50`. Neither was kept: the sense delay gain stayed under 1 % (docs/notes/sa-fbb-attempts.md).
