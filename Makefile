@@ -10,13 +10,13 @@ sim:
 	signoff sim signoff/habsense.toml slice --corner tt
 	$(PYTHON) scripts/slice_report.py build/signoff/habsense.sim.slice/spec/slice/tt/run.log
 
-# tests, then signoff on every configuration
+# tests, then the column's layout and signoff on every configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -26,3 +26,20 @@ signoff:
 RUN ?= signoff run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/habsense/spec --label "$(RUN)"
+
+# every bench once at the crossing corners, outside CI; writes doc/crossings.md (long: start it in the background)
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2
+
+# column layout from its Magic script: build/layout/hs_column.gds
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/layout/hs_column.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_column.tcl </dev/null
+	test -s build/layout/hs_column.gds
+
+# layout plot for the datasheet: doc/img/layout.png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/hs_column.gds doc/img/layout.png

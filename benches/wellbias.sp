@@ -1,13 +1,25 @@
-Well-bias generator: power-up, mode switches, reads and a load step
-* Power-up with EN low to 50 ns, EN rises at 150 ns, ten reads from 250 ns, EN falls at 400 ns,
-* rises again at 550 ns, and 2 uA of extra well current flows from 800 to 900 ns.
+Well-bias generator: power-up, mode switches, reads, load and supply steps
+* Power-up with EN low to 10 ns, EN rises at 150 ns, ten reads from 250 ns, EN falls at 400 ns,
+* rises again at 550 ns, 2 uA of extra well current flows from 800 to 900 ns, and VDD steps by
+* 100 mV from 1000 ns.
 
-* supply ramp, and the generator's own ammeter
-VDD vdd 0 PWL(0 0 50n {vdd})
+* supply steps that stay inside 1.62 to 1.98 V: down and back at 1000 ns, up and back at 1200 ns
+.param step_down={vdd > 1.7 ? 0.1 : 0}
+.param step_up={vdd < 1.9 ? 0.1 : 0}
+
+* supply: 10 ns ramp and 1 ns steps, and the generator's own ammeter
+* A 10 ns ramp leaves the tie less time than a slow one to pull the well up behind the supply.
+VDD vdd 0 PWL(0 0 10n {vdd} 1000n {vdd} 1001n {vdd-step_down} 1100n {vdd-step_down} 1101n {vdd}
++ 1200n {vdd} 1201n {vdd+step_up} 1300n {vdd+step_up} 1301n {vdd})
 VWB vdd vdd_wb 0
 
-* enable through the control block's output impedance, 200 ps edges
-VEN en_src 0 PWL(0 0 150n 0 150.2n {vdd} 400n {vdd} 400.2n 0 550n 0 550.2n {vdd})
+* enable through the control block's output impedance, 200 ps edges; its high level follows VDD
+* EN is held low through the ramp by reset. Setting powerup_reset=0 raises EN with the supply, the
+* power-up without reset, which is run outside CI and breaks the 0.40 V limit.
+.param powerup_reset=1
+VEN en_src 0 PWL(0 0 10n {vdd*(1-powerup_reset)} 150n {vdd*(1-powerup_reset)} 150.2n {vdd}
++ 400n {vdd} 400.2n 0 550n 0 550.2n {vdd} 1000n {vdd} 1001n {vdd-step_down} 1100n {vdd-step_down}
++ 1101n {vdd} 1200n {vdd} 1201n {vdd+step_up} 1300n {vdd+step_up} 1301n {vdd})
 REN en_src en 1k
 XWELL en vnw vdd_wb 0 hs_wellbias
 
@@ -212,7 +224,7 @@ COUTN7 outn_7 0 5f
 IWELL vdd vnw PWL(0 0 800n 0 801n 2u 900n 2u 901n 0)
 
 .save v(vdd) v(vnw) v(en) i(vwb)
-.tran 50p 1000n
+.tran 50p 1400n
 
 .control
 run
@@ -221,27 +233,43 @@ let vfb = v(vdd) - v(vnw)
 * forward bias, peak and currents
 meas tran fbb_v avg vfb from=235n to=245n
 meas tran fbb_v2 avg vfb from=785n to=800n
-meas tran fbb_peak_v max vfb from=0 to=1000n
+meas tran fbb_peak_v max vfb from=0 to=1400n
 meas tran peak_pu max vfb from=0 to=150n
 meas tran peak_read max vfb from=250n to=360n
 meas tran peak_switch max vfb from=360n to=800n
+meas tran peak_step max vfb from=1000n to=1400n
+meas tran min_step min vfb from=1000n to=1400n
 meas tran i_fast avg i(vwb) from=235n to=245n
 meas tran i_lp avg i(vwb) from=520n to=545n
 let i_fast_ua = i_fast * 1e6
 let lp_current_na = i_lp * 1e9
 
 * settle to VDD after power-up and after the switch to low power; power-up counts from the end
-* of the supply ramp (VDD final at 50 ns), as the switches count from their EN edge
-meas tran t_pu when vfb=0.01 cross=last from=0 to=145n
-let t_pu_ramp = max(t_pu - 50n, 0)
+* of the supply ramp (VDD final at 10 ns), as the switches count from their EN edge
+* A well that never leaves its band has settled at once: the measure would find no crossing and
+* void the run. Without reset the well is already at its fast level when EN rises at 150 ns.
+let t_pu = 0
+if peak_pu > 0.01
+  meas tran t_pu when vfb=0.01 cross=last from=0 to=145n
+end
+let t_pu_ramp = max(t_pu - 10n, 0)
 meas tran t_lp when vfb=0.01 cross=last from=400n to=545n
 
 * settle to the fast level after both switches to fast mode
 let err1 = abs(vfb - fbb_v)
-meas tran t_fast1 when err1=0.01 cross=last from=150n to=245n
+meas tran dev1 max err1 from=150n to=245n
+let t_fast1 = 150n
+if dev1 > 0.01
+  meas tran t_fast1 when err1=0.01 cross=last from=150n to=245n
+end
 let err2 = abs(vfb - fbb_v2)
 meas tran t_fast2 when err2=0.01 cross=last from=550n to=800n
 let settle_ns = max(max(t_pu_ramp, t_lp - 400n), max(t_fast1 - 150n, t_fast2 - 550n)) * 1e9
+
+* least forward bias in fast mode once settled: reads, load step and supply steps, not the switches
+let fast_settled = (time ge t_fast1) * (time le 400n) + (time ge t_fast2)
+let vfb_fast = vfb + 10 * (1 - fast_settled)
+meas tran fbb_min_v min vfb_fast from=150n to=1400n
 
 * overshoot past the new level after the step on and after the step off
 meas tran f_on avg vfb from=880n to=895n
@@ -254,6 +282,7 @@ let overshoot_pct = max(over_on, over_off)
 
 echo "fbb_v = $&fbb_v"
 echo "fbb_peak_v = $&fbb_peak_v"
+echo "fbb_min_v = $&fbb_min_v"
 echo "settle_ns = $&settle_ns"
 echo "overshoot_pct = $&overshoot_pct"
 echo "lp_current_na = $&lp_current_na"
@@ -262,6 +291,8 @@ echo "fbb_fast2_v = $&fbb_v2"
 echo "peak_powerup_v = $&peak_pu"
 echo "peak_read_v = $&peak_read"
 echo "peak_switch_v = $&peak_switch"
+echo "peak_step_v = $&peak_step"
+echo "min_step_v = $&min_step"
 let settle_powerup_ns = t_pu_ramp * 1e9
 let settle_lp_ns = (t_lp - 400n) * 1e9
 let settle_fast_ns = max(t_fast1 - 150n, t_fast2 - 550n) * 1e9

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading, before and after its first revision. Each review worked
 concrete cases through the plan and reported only faults it could show. The tables below keep each
 failing case, its severity, the fix, and the bench or row that covers it. The status of each fix, with
-its figures and runs, is kept in the project's review table (docs/review.md).
+its figures and runs, is kept in the project's review table (doc/review.md).
 
 First review
 ------------
@@ -125,3 +125,93 @@ Second review
        current, judged by its own row; settle_ns is also held to the plan's 50 ns target by a row
        of its own.
      - wellbias.settle_ns, rows well_low_power_current and well_startup_target
+
+Review of the first cut
+-----------------------
+
+Held after the first cut read correctly at every corner on the schematic, by reading its netlists
+and benches and by running its blocks at tt, at the crossings and at both temperature ends. R3-6 to
+R3-10 came from a second reading of the revised plan against the parts that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - Near the trip point the latch barely regenerated at the cold slow corners: with 0.1 mV at
+       the inputs (ss, -40 C, 1.62 V) both outputs stalled near 0.65 V, where the NMOS latch pair
+       sits at its threshold and the standard PMOS pair is off, and DOUT kept its old bit.
+     - medium
+     - The PMOS latch pair is lvt, so it conducts at that point in both modes. A near-trip bench
+       reads 1, 5, 20 and 70 mV in both modes, and a 1 mV read must give the right DOUT inside its
+       SAE window at every corner.
+     - regen bench, row regen_near_trip; the datasheet's delay curve
+   * - R3-2
+     - A 100 mV supply step moved the forward bias past 0.40 V (ff, 105 C) or under 0.25 V
+       (sf, -40 C), because the column's well decap held VNW to VSS while VDD moved.
+     - high
+     - The well decap is a PMOS in the SA's own well with its gate on VDD, in accumulation, so VNW
+       follows VDD. The wellbias bench steps the supply inside fbb_peak_v and holds the lowest
+       forward bias to 0.25 V.
+     - wellbias bench, rows well_forward_bias_peak and well_forward_bias_low
+   * - R3-3
+     - With RST_N released during a fast supply ramp and MODE at 1, the forward bias peaked at
+       0.82 to 0.93 V at the end of the ramp.
+     - medium
+     - RST_N must be low while VDD ramps (README and datasheet); the wellbias bench powers up in
+       10 ns with reset held. The peak without reset is recorded in the review table.
+     - wellbias bench, row well_forward_bias_peak
+   * - R3-4
+     - The slice read without mismatch in the delay line, whose own spread (3.5 % of td at tt,
+       4.6 % at fs) takes about 10 mV off the weak cell's differential at 3 sigma.
+     - low
+     - A short delay-line bench reads the weak cell and holds the differential at SAE to 70 mV,
+       also as mean less three sigma over mismatch samples.
+     - sedelay bench, rows sedelay_differential and sedelay_differential_3sigma
+   * - R3-5
+     - The plan's text had fallen behind the first cut, and fast mode was judged only at 70 mV,
+       where it gains a few percent.
+     - low
+     - Plan revised; the datasheet shows sense delay against differential in both modes.
+     - datasheet
+   * - R3-6
+     - SAE = DLY AND CLK is a clock gate to static timing; a hold repair would add delay to DLY.
+     - high
+     - The flow's constraints declare the gate an exception; the slice simulates the flow's own
+       netlist.
+     - not built yet: comes with the control logic's flow (signoff/pending)
+   * - R3-7
+     - Energy had 50 fJ of margin, and the drawn wiring of XN, XP, the tail and the SA outputs
+       would take most of it.
+     - high
+     - Margin recovered before drawing (SA tail 1/0.3); no fix lengthens the wordline pulse; the
+       slice keeps wire estimates only for wire outside the drawn columns; the energy bench runs
+       on the extraction.
+     - row energy_per_read, extracted
+   * - R3-8
+     - A model fault that refits with the model fails no row, and a schematic patch no longer
+       reaches a drawn block.
+     - medium
+     - Circuit faults in a drawn block patch the layout script and the schematic together; the
+       planted unresolved read goes in hs_slice's wiring.
+     - faults in signoff/habsense.toml and signoff/hs_column.toml; the model's fault is not built
+       yet (signoff/pending)
+   * - R3-9
+     - The offset bench drove VNW from a source through 2 kohm, a level and a kick the product
+       never has.
+     - medium
+     - Every fast-mode bench takes VNW from hs_wellbias; the offset bench lists hs_column,
+       hs_wellbias and hs_outlatch.
+     - offset, column and regen benches
+   * - R3-10
+     - The kit scales mismatch by each device's own size, so the input pair drawn as fingers has
+       more offset than the single wide device of the schematic.
+     - low
+     - Every matched pair is written as its drawn fingers, one instance a finger; the input pair
+       is four 4/0.15 fingers a side, ABBA, and the offset is re-budgeted.
+     - row offset_sigma, extracted

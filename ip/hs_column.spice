@@ -11,7 +11,8 @@ XMUX BL0 BLB0 BL1 BLB1 S0 S0_N S1 S1_N INP INN VDD VSS hs_colmux
 * sense
 XSA INP INN SAE OUTP OUTN VNW VDD VSS hs_senseamp
 
-* well decap: this column's share of the 1.2 pF that holds VNW when eight SAs fire (DR-13);
-* 7/3 in inversion gives about 170 fF with the SA's well at tt, above the 150 fF share
-XDECAP VSS VNW VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1
+* well decap: this column's share of the 1.2 pF that holds VNW when eight SAs fire (DR-13).
+* A PMOS in the SA's own well with its gate on VDD sits in accumulation whenever VDD > VNW, so
+* VNW follows VDD through supply steps; 4 x 5 um gives about 170 fF
+XDECAP VNW VDD VNW VNW sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 .ends hs_column

@@ -133,17 +133,16 @@ DECK = """\
 * hs_column offset search
 .include {header}
 .include {netlist}
-.include {root}/ip/hs_outlatch.spice
 
 .param dv=0
 .param vcm={{vdd - 0.035}}
-.param vnw_fast={{vdd - 0.32}}
 
-* supplies, well held at its fast-mode level
+* supply; the well from its own generator in fast mode, with the other seven columns' decap
 vvdd vdd 0 {{vdd}}
-vvnw vnw_src 0 {{vnw_fast}}
-rvnw vnw_src vnw 2k
-cvnw vnw 0 1.2p
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+xwell en vnw vdd 0 hs_wellbias
+{decaps}
 
 * bitlines: 250 fF each, set by the sources, floating once the switches open
 vbl0 bl0_src 0 {{vcm + dv/2}}
@@ -184,6 +183,11 @@ cqb qb 0 10f
 """
 
 
+DECAPS = "\n".join(
+    f"xdecap{k} vnw vdd vnw vnw sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1"
+    for k in range(1, 8))
+
+
 def measure_column():
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in needed if not os.environ.get(name)]
@@ -197,7 +201,7 @@ def measure_column():
     deck = os.path.join(workdir, "offset.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                                 netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd()))
+                                 netlist=os.environ["SIGNOFF_NETLIST"], decaps=DECAPS))
 
     print(f"offset search, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}", file=sys.stderr)

@@ -10,7 +10,7 @@ import plots  # noqa: E402
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 
 
-def make_run(folder, trips=(1.0, -2.0, 0.5), drop_row=None, garble=None):
+def make_run(folder, trips=(1.0, -2.0, 0.5), drop_row=None, garble=None, drop_regen=None):
     spec = folder / "spec"
     spec.mkdir()
     lines = ["row,where,value,unit,netlist"]
@@ -21,6 +21,15 @@ def make_run(folder, trips=(1.0, -2.0, 0.5), drop_row=None, garble=None):
         for temp in (-40.0, 27.0, 105.0):
             lines.append(f"well_forward_bias,{corner} temp={temp},0.31,V,schematic")
     lines.append("offset_sigma,\"tt, sigma of 3 samples\",1.5,mV,schematic")
+    for corner in CORNERS:
+        for temp in (-40, 105):
+            lines.append(f"regen_near_trip,{corner} temp={temp},1,,extracted")
+            run = spec / "regen" / f"{corner}_temp_{temp}"
+            run.mkdir(parents=True)
+            text = "".join(f"delay_{mode}_{mv}_ns = {0.3 + 0.1 * index:.4e}\n"
+                           for mode in ("fast", "lp") for index, mv in enumerate((1, 5, 20, 70))
+                           if (mode, mv) != drop_regen)
+            (run / "run.log").write_text("correct_1mv = 1\n" + text)
     if drop_row:
         lines = [line for line in lines if not line.startswith(drop_row + ",")]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
@@ -38,7 +47,7 @@ def test_writes_three_plots(tmp_path):
     spec = make_run(tmp_path)
     out = tmp_path / "img"
     assert plots.main([str(spec), "--out", str(out), "--label", "test"]) == 0
-    for name in ("sense_delay.png", "forward_bias.png", "offset.png"):
+    for name in ("delay_differential.png", "sense_delay.png", "forward_bias.png", "offset.png"):
         assert (out / name).stat().st_size > 1000
 
 
@@ -54,3 +63,8 @@ def test_garbled_trip_fails(tmp_path):
 
 def test_missing_values_fails(tmp_path):
     assert plots.main([str(tmp_path), "--out", str(tmp_path / "img")]) == 1
+
+
+def test_missing_near_trip_delay_fails(tmp_path):
+    spec = make_run(tmp_path, drop_regen=("lp", 5))
+    assert plots.main([str(spec), "--out", str(tmp_path / "img")]) == 1

@@ -45,10 +45,10 @@ project's to change, so each stands here with what it needs.
 
 | finding | shown by | figure | run | status |
 |---|---|---|---|---|
-| F-1, the forward-biased PMOS pair barely speeds the read: in this NMOS-input StrongARM the falling output decides, through NMOS devices, and the pair turns on only near VDD/2, where the output latch takes over | sense_fast against sense_lp; a delay split and eleven pair sizes by hand (docs/notes/sa-fbb-benefit.md) | fast mode 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %); no pair size gave more than 1 % | CI af09c05; hand runs in the note | open: every locked row is met in both modes, but the plan's premise does not hold here. A 10 % gain needs a plan change: bias on the NMOS latch pair (the sense amplifier thesis, section 4.2, biases its pull-down NMOS), or a topology whose regenerating devices sit in the biased well. The output latch's PMOS in VNW gave about 4 % by hand |
-| F-2, the output latch's load on OUTP and OUTN depended on its held bit (NAND latch), a history-dependent offset of +-4.8 mV | offset bisection with Q = 0 and Q = 1 held (docs/notes/sa-outlatch-held-state.md) | now within the 0.2 mV step | sim offset, tt | fixed: input inverters and a NOR latch |
-| F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split by hand (docs/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
-| F-4, the well settled in 84.5 ns at sf, -40 C, over the plan's 50 ns; the power-up figure had counted the bench's 50 ns supply ramp | wellbias (docs/notes/well-settle-slow.md, well-powerup-settle-measure.md) | settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | fixed; row well_startup_target holds the 50 ns |
+| F-1, the forward-biased PMOS pair barely speeds the read: in this NMOS-input StrongARM the falling output decides, through NMOS devices, and the pair turns on only near VDD/2, where the output latch takes over | sense_fast against sense_lp; a delay split and eleven pair sizes by hand (doc/notes/sa-fbb-benefit.md) | fast mode 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %); no pair size gave more than 1 % | CI af09c05; hand runs in the note | open: every locked row is met in both modes, but the plan's premise does not hold here. A 10 % gain needs a plan change: bias on the NMOS latch pair (the sense amplifier thesis, section 4.2, biases its pull-down NMOS), or a topology whose regenerating devices sit in the biased well. The output latch's PMOS in VNW gave about 4 % by hand |
+| F-2, the output latch's load on OUTP and OUTN depended on its held bit (NAND latch), a history-dependent offset of +-4.8 mV | offset bisection with Q = 0 and Q = 1 held (doc/notes/sa-outlatch-held-state.md) | now within the 0.2 mV step | sim offset, tt | fixed: input inverters and a NOR latch |
+| F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split by hand (doc/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
+| F-4, the well settled in 84.5 ns at sf, -40 C, over the plan's 50 ns; the power-up figure had counted the bench's 50 ns supply ramp | wellbias (doc/notes/well-settle-slow.md, well-powerup-settle-measure.md) | settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | fixed; row well_startup_target holds the 50 ns |
 | F-5, the plan's forward-bias slope and spread targets are missed while the limit holds | wellbias at -40, 27, 105 C | +0.18 mV/K at tt; ff 28 mV over tt at 27 C | CI af09c05 | open against the plan's targets only (DR-11) |
 
 ## What kind "models" does not check

@@ -17,4 +17,4 @@ Fix (ip/hs_wellbias.spice): the stack in units of half the length, so G keeps pa
 XCX, which is gone; XMP 5.25x XMM by width; XMF W=16 near weak inversion for gm per uA, with
 k = 7/6 (R1 six units) for its lower |Vgs|; and XMFEN made a sink limit (W=0.42, L=1.1), so the
 well slews at 18 to 32 mV/ns and no longer follows X's brief overshoot. Worst settle_ns is now
-45.7 ns (ss, 105 C), every corner and temperature in docs/notes/well-settle-attempts.md.
+45.7 ns (ss, 105 C), every corner and temperature in doc/notes/well-settle-attempts.md.

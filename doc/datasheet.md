@@ -41,7 +41,7 @@ sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 1
 | generator supply current, low power | settled | | | 0.029 nA (sf, 105 C) | 10 nA | well_low_power_current |
 | bitline capacitance, measured | slice and sense benches | 245.0 fF | | 260.3 fF | 250 fF +- 5 % (plan) | - |
 
-Fast mode is hardly faster than low power in this design: 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %). See docs/notes/sa-fbb-benefit.md.
+Fast mode is hardly faster than low power in this design: 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %). See doc/notes/sa-fbb-benefit.md.
 
 ## Plots
 

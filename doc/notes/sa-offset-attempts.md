@@ -5,7 +5,7 @@ with `signoff sim signoff/habsense.toml offset --corner tt --samples 50` from th
 comes from the 50 `trip_mv` lines of build/signoff/habsense.sim.offset/spec/offset/tt_sample_*/command.log,
 gathered into one file and read with `python3 scripts/offset.py stats FILE`.
 
-Starting point: 9.26 mV sigma over 10 samples (docs/notes/col-offset-sigma.md), tail 4/0.15, input
+Starting point: 9.26 mV sigma over 10 samples (doc/notes/col-offset-sigma.md), tail 4/0.15, input
 pair 8/0.3, NMOS latch pair 1.5/0.35, mux NMOS 0.42/0.15, NAND output latch; sense delay 0.47 ns worst.
 
 | attempt | change | mean | sigma | range | worst sense delay (fast / lp) |
@@ -59,10 +59,10 @@ than tt (the row is at tt only).
 
 The energy row later took the input pair to 16/0.15, the NMOS latch pair to 3/0.35, the PMOS latch
 pair to 1/0.35 and the mux PMOS to 1/0.3; `signoff sim signoff/habsense.toml offset --corner tt
---samples 50` then gave 4.44 mV sigma. Attempts, shares and checks: docs/notes/col-energy-attempts.md.
+--samples 50` then gave 4.44 mV sigma. Attempts, shares and checks: doc/notes/col-energy-attempts.md.
 
 ## PMOS latch pair tried for the well bias
 
 To make fast mode faster, the PMOS latch pair was tried at 2/0.15 (offset sigma 4.37 mV) and as
 pfet_01v8_lvt 1/0.35 (4.31 mV), with `signoff sim signoff/habsense.toml offset --corner tt
---samples 50`. Neither was kept: the sense delay gain stayed under 1 % (docs/notes/sa-fbb-attempts.md).
+--samples 50`. Neither was kept: the sense delay gain stayed under 1 % (doc/notes/sa-fbb-attempts.md).

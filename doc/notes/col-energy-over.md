@@ -30,7 +30,7 @@ the same. The bitline swing is set by the delay line and the row driver, not by 
 Fix: input pair 16/0.15 (half the gate, same W/L gain), mux PMOS 1/0.3 to win back the offset,
 NMOS latch pair 3/0.35, PMOS latch pair 1/0.35, OUT reset PMOS 0.42 um, equaliser 0.42 um, output
 latch NOR PMOS 1.5 um. The energy bench gives 750.1 fJ, offset sigma 4.44 mV (stretch 5 mV kept),
-worst sense delay 0.65 ns (ss, 105 C). Attempts and checks: docs/notes/col-energy-attempts.md.
+worst sense delay 0.65 ns (ss, 105 C). Attempts and checks: doc/notes/col-energy-attempts.md.
 
 Dropped: the XN and XP reset PMOS removed (X then precharges only to VDD less a threshold through
 the NMOS latch pair) saved 44 fJ on the same hand-run copy, but XN and XP started a read 38 mV
