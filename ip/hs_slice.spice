@@ -29,15 +29,17 @@ XLAT5 OUTN5 OUTP5 DOUT5 DOUTB5 VDD VSS hs_outlatch
 XLAT6 OUTN6 OUTP6 DOUT6 DOUTB6 VDD VSS hs_outlatch
 XLAT7 OUTN7 OUTP7 DOUT7 DOUTB7 VDD VSS hs_outlatch
 
-* Estimated wire loads, to be dropped once the slice is drawn: each line runs the 40 um of
-* eight columns (two 2.5 um cell pitches each) in metal 1 at about 0.2 fF/um, plus vias
-CWSAE SAE VSS 10f
-CWPRE PRE_N VSS 10f
-CWS0 S0 VSS 10f
-CWS0N S0_N VSS 10f
-CWS1 S1 VSS 10f
-CWS1N S1_N VSS 10f
-CWVNW VNW VSS 10f
+* Estimated wire loads outside the drawn columns. SAE, PRE_N, the selects and VNW cross each
+* column on its own drawn metal, so the extraction holds them across the array; what is left is
+* the run from the control block and the generator to the first column, about 20 um of metal 1
+* at about 0.2 fF/um. DLY and FBB_EN stay between blocks that are not drawn yet.
+CWSAE SAE VSS 4f
+CWPRE PRE_N VSS 4f
+CWS0 S0 VSS 4f
+CWS0N S0_N VSS 4f
+CWS1 S1 VSS 4f
+CWS1N S1_N VSS 4f
+CWVNW VNW VSS 4f
 CWDLY DLY VSS 3f
 CWFBB FBB_EN VSS 3f
 .ends hs_slice
