@@ -191,7 +191,10 @@ R3-10 came from a second reading of the revised plan against the parts that foll
      - high
      - Margin recovered before drawing (SA tail 1/0.3); no fix lengthens the wordline pulse; the
        slice keeps wire estimates only for wire outside the drawn columns; the energy bench runs
-       on the extraction.
+       on the extraction. The first extraction still read at 869 fJ: the input pair's dummies,
+       tied wholly to TAIL, loaded the node that every read charges and discharges. The dummies
+       are now off, gate and outer strip on VSS, and the input fingers are 3/0.15 instead of
+       4/0.15: 775 fJ extracted, for 7.2 mV of offset sigma.
      - row energy_per_read, extracted
    * - R3-8
      - A model fault that refits with the model fails no row, and a schematic patch no longer
@@ -213,5 +216,6 @@ R3-10 came from a second reading of the revised plan against the parts that foll
        more offset than the single wide device of the schematic.
      - low
      - Every matched pair is written as its drawn fingers, one instance a finger; the input pair
-       is four 4/0.15 fingers a side, ABBA, and the offset is re-budgeted.
+       is four 3/0.15 fingers a side in two ABBA rows with an off dummy at each end, and the
+       offset is re-budgeted.
      - row offset_sigma, extracted

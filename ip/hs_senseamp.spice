@@ -3,41 +3,46 @@
 .subckt hs_senseamp INP INN SAE OUTP OUTN VNW VDD VSS
 * Offset budget, sigma referred to the input (DR-12), pair by pair: share of a gate shift that reaches
 * the trip point times sqrt(2) times the pair's sigma(Vt) a side:
-*   input pair    0.80 x 3.59 mV  4.1 mV  (four 4/0.15 fingers a side)
+*   input pair    0.80 x 4.35 mV  4.9 mV  (four 3/0.15 fingers a side)
 *   NMOS latch    0.57 x 4.24 mV  3.4 mV
 *   mux PMOS      0.18 x 10.7 mV  2.7 mV  (hs_colmux); mux NMOS 0.00
-* root sum 5.9 mV without the lvt PMOS pair; the offset bench gives 6.2 mV sigma over 50 samples
-* at tt with it, against the 8 mV limit. Kit mismatch is threshold only, per device:
+* root sum 6.6 mV without the lvt PMOS pair; the offset bench gives 7.2 mV sigma over 50 samples
+* at tt on the extracted column, against the 8 mV limit. Kit mismatch is threshold only, per device:
 * sigma(Vt) = A / sqrt(W L) times small-geometry factors (1 + 0.064/L)(1 + 0.25/W)(1 + 0.056/(W L)),
 * A = 3.356 mV um for nfet_01v8; 5.856 mV um for pfet_01v8 with none.
 * Energy: every read discharges XN, XP and the tail node and forms the input pair's channel, and
 * the reset recharges them from VDD; that is the largest term of the SA's share (energy bench, tt).
 
 * tail: 1/0.3 limits the current, so the input pair integrates at a small overdrive before the
-* latch takes over. 2 um cost 20 fJ more a read (tail node, XN and XP) and gave the same offset;
-* at 1 um the slowest sense delay is 0.83 ns (ss, 105 C), inside the 0.9 ns target
+* latch takes over. 2 um cost 20 fJ more a read (tail node, XN and XP) and gave the same offset.
+* The slowest sense delay is 0.95 ns (ss, 105 C, extracted with 3 um input fingers): inside the
+* 1.2 ns limit, over the plan's 0.9 ns target (0.83 ns on the schematic with 4 um fingers)
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * input pair, written as its drawn fingers (ABBA, each unit two fingers on a shared drain) because
 * the kit scales each device's mismatch by its own size: eight 2/0.15 fingers gave 7.4 mV offset
-* sigma where one 16/0.15 device gave 5.2 mV; four 4/0.15 fingers give 6.2 mV (R3-10).
+* sigma where one 16/0.15 device gave 5.2 mV; four 4/0.15 fingers gave 6.2 mV (R3-10), schematic.
+* 3 um fingers, not 4: drawn and extracted, the 4 um pair read at 820 fJ, over the 800 fJ limit;
+* 3 um reads at 775 fJ for 7.2 mV of offset sigma (col-energy-extracted.md).
 * L 0.15 halves the gate charge each read draws
-XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINP3 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINP4 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
+XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINP3 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINP4 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 
-XINN1 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINN2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINN3 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
-XINN4 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.362 m=1
+XINN1 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINN2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINN3 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XINN4 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 
-* dummy fingers, one at each end of each drawn row of the pair, every terminal on TAIL: the
-* end fingers see the same neighbours as the inner ones; they add their junctions to TAIL
-XDUM1 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.725 as=0.725 pd=5.362 ps=5.362 m=1
-XDUM2 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.725 as=0.725 pd=5.362 ps=5.362 m=1
-XDUM3 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.725 as=0.725 pd=5.362 ps=5.362 m=1
-XDUM4 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=0.725 as=0.725 pd=5.362 ps=5.362 m=1
+* dummy fingers, one at each end of each drawn row of the pair, so that the end fingers see the
+* same neighbours as the inner ones. Off, gate and outer strip on VSS; the inner strip is the
+* pair's TAIL strip. Tied wholly to TAIL they added their outer strips and gates to it: 869 fJ
+* a read extracted (col-energy-extracted.md)
+XDUM1 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XDUM2 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XDUM3 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
+XDUM4 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 
 * NMOS latch pair: 3/0.35, one finger each, 4.24 mV a device; 4 um cost 15 fJ a read
 XLATNN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1

@@ -7,7 +7,7 @@ array set size {
     muxp    {sky130_fd_pr__pfet_01v8 1    0.3}
     muxn    {sky130_fd_pr__nfet_01v8 0.42 1}
     tail    {sky130_fd_pr__nfet_01v8 1    0.3}
-    input   {sky130_fd_pr__nfet_01v8 4    0.15 4}
+    input   {sky130_fd_pr__nfet_01v8 3    0.15 4}
     latchn  {sky130_fd_pr__nfet_01v8 3    0.35}
     latchp  {sky130_fd_pr__pfet_01v8_lvt 1 0.35}
     reset   {sky130_fd_pr__pfet_01v8 0.42 0.15}
@@ -123,8 +123,8 @@ proc vwire {x y1 y2 {w 0.14}} { rect m2 [expr {$x - $w / 2.0}] $y1 [expr {$x + $
 proc hwire {y x1 x2 {h 0.23}} { rect m1 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}] }
 
 # ---------------------------------------------------------------- floorplan
-# From the bottom: the VNW well (VNW tap, well decap, PMOS latch), NMOS latch,
-# VSS tap, the reset PMOS in a VDD well, SAE, tail, VSS tap, input pair, VSS tap,
+# From the bottom: the VNW well (VNW tap, well decap, PMOS latch between two VDD lines),
+# VSS tap, NMOS latch, VSS tap, the reset PMOS in a VDD well, SAE, tail, VSS tap, input pair, VSS tap,
 # mux NMOS, and the VDD well of the mux PMOS, equalisers and pull-ups.
 dict for {net x} $bitline { set xb($net) $x }
 
@@ -135,8 +135,8 @@ set xOUTN [expr {$xXN - 2 * [reach latchn]}]
 set xOUTP [expr {$xXP + 2 * [reach latchn]}]
 set xINP 0.72
 set xINN [expr {$width - $xINP}]
-set xVSS 0.21
-set xEDGE [expr {$width - 0.21}]
+set xStrapL 0.21
+set xStrapR [expr {$width - 0.21}]
 
 # ---------------------------------------------------------------- VNW well: tap and decap
 set wellA0 0.64
@@ -156,7 +156,7 @@ set xDecapL [expr {$xDecap - [W decap] / 2.0}]
 set xDecapR [expr {$xDecap + [W decap] / 2.0}]
 rect m1 [expr {$xDecapL + 0.2}] $yTapV [expr {$xDecapR - 0.2}] $yDecapLow
 rect m1 0.12 $yDecapLow [expr {$xDecapL + 0.2}] $yDecapHigh
-hwire $yDecap $xDecapPad $xEDGE
+hwire $yDecap $xDecapPad $xStrapR
 
 # VDD line for the decap gate and the PMOS latch sources
 set yVddA [expr {$yDecapHigh + 0.115 + 0.14 + 0.16}]
@@ -180,20 +180,27 @@ rect m1 [expr {$xOUTN - 0.13}] $yPBottom [expr {$xOUTN + 0.13}] $yLatchP
 via1 $xOUTN $yLatchP
 via1 $xOUTP $yLatchP
 
-# sources down to the VDD line
+# a second VDD line over the latch, at the same spacing, so that OUTP's line on top sees
+# what OUTN's sees below; the sources run up to it, crossing both lines alike
+set yVddB [expr {$yPTop + 0.115 + 0.185 + 0.16}]
+rect m1 0 [expr {$yVddB - 0.16}] $width [expr {$yVddB + 0.16}]
 set xSrcL [expr {$gLatchP + [reach latchp]}]
 set xSrcR [expr {$width - $xSrcL}]
 foreach x [list $xSrcL $xSrcR] {
     via1 $x $yLatchP
-    vwire $x $yVddA $yLatchP
+    vwire $x $yVddA $yVddB
     via1 $x $yVddA
+    via1 $x $yVddB
 }
-set wellA1 [expr {max($yLatchP + [W latchp] / 2.0 + 0.18, $yPTop + 0.345)}]
+
+# VSS tap under the NMOS latch, the mirror of the one over it
+set yTapA [expr {$yVddB + 0.16 + 0.14 + 0.165}]
+set wellA1 [expr {$yTapA - 0.205 - 0.13}]
 rect nwell 0 $wellA0 $width $wellA1
+tap psd $yTapA
 
 # ---------------------------------------------------------------- NMOS latch
-set yLatchN [expr {$wellA1 + 0.34 + [W latchn] / 2.0}]
-set yLatchN [expr {max($yLatchN, $yPTop + 0.16 + 0.14 + 0.16 + [padreach latchn])}]
+set yLatchN [expr {$yTapA + 0.085 + 0.235 + 0.205 + [padreach latchn]}]
 set gLatchN [expr {$xXN - [reach latchn]}]
 device latchn $gLatchN $yLatchN 0 topc 1 botc 0
 device latchn [expr {$width - $gLatchN}] $yLatchN 0 topc 0 botc 1
@@ -207,11 +214,14 @@ rect m1 [expr {$xOUTP - 0.13}] $yLatchN [expr {$xOUTP + 0.13}] $yNTop
 rect m1 [expr {$xOUTN - 0.13}] $yNBottom [expr {$xOUTN + 0.13}] $yLatchN
 foreach x [list $xOUTN $xXN $xXP $xOUTP] { via1 $x $yLatchN }
 
-# outputs leave downwards on metal3
+# XN and XP leave upwards across OUTP's line; stubs across OUTN's line balance them
+foreach x [list $xXN $xXP] { vwire $x [expr {$yNBottom - 0.25}] $yLatchN }
+
+# outputs leave downwards on metal2, under the grounded metal3 sheet that keeps the
+# bitlines off them
 foreach {net x} [list OUTN $xOUTN OUTP $xOUTP] {
-    via2 $x $yLatchN
-    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $yLatchN
-    pin $net m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+    vwire $x 0 $yLatchN 0.3
+    pin $net m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
 }
 
 # ---------------------------------------------------------------- VSS tap
@@ -261,14 +271,18 @@ via1 $xTailD $yTail
 set yTapE [expr {$yTail + [W tail] / 2.0 + 0.3 + 0.205}]
 tap psd $yTapE
 rect m1 [expr {$xTailS - 0.1}] $yTail [expr {$xTailS + 0.1}] $yTapE
+# its mirror, so that XN passes the same VSS metal as XP does
+rect m1 [expr {$width - $xTailS - 0.1}] [expr {$yTail - [W tail] / 2.0}] [expr {$width - $xTailS + 0.1}] $yTapE
 
 # ---------------------------------------------------------------- input pair
 # Fingers up to 2.3 um wide: one diffusion of 2n + 2 fingers, turned so that they
 # stack upwards, paired ABBA with shared drains, a dummy at each end tied to TAIL.
-# Wider fingers: rows of four, ABBA along each row and mirrored from row to row, a
-# dummy at each end tied to the row's outer drain. The generator puts the poly
-# contacts of alternate fingers on alternate sides. The contact strips carry only
-# local interconnect, so that XN, XP and TAIL do not couple along full metal1 strips.
+# Wider fingers: two rows of four, ABBA along each row and mirrored from row to row,
+# a dummy at each end, off, its gate and outer strip on VSS so that it adds no
+# junction or gate to TAIL (the outer strips reach the tap below or above their row).
+# The generator puts the poly contacts of alternate fingers on alternate sides. The
+# contact strips carry only local interconnect, so that XN, XP and TAIL do not couple
+# along full metal1 strips.
 set nIn [fingers input]
 set pIn [pitch input]
 set wIn [W input]
@@ -347,6 +361,8 @@ if {$wIn <= 2.3} {
     # pad tracks, crossed over to the far side on metal3
     set yLinkP [expr {$yIn + 0.5}]
     set yLinkN [expr {$yIn - 0.5}]
+    set xTrackP $xPadR
+    set xTrackN $xPadL
     vwire $xPadR [expr {min($lowTrackR, $yLinkP)}] [expr {max($highTrackR, $yLinkP)}]
     vwire $xPadL [expr {min($lowTrackL, $yLinkN)}] [expr {max($highTrackL, $yLinkN)}]
     via2 $xPadR $yLinkP
@@ -358,6 +374,7 @@ if {$wIn <= 2.3} {
     set yTapF [expr {$yIn + $halfIn + 0.3 + 0.205}]
 } else {
     set nRows [expr {$nIn / 2}]
+    if {$nRows != 2} { error "the input pair is drawn as two rows: four fingers a side" }
     set rowStep [expr {$wIn + 2 * 0.275 + 0.52}]
     set yRow0 [expr {$yTapE + 0.205 + 0.235 + 0.085 + 0.275 + $wIn / 2.0}]
     set cellRow [magic::gencell_makecell sky130::[kind input] w $wIn l [L input] nf 6 \
@@ -384,9 +401,18 @@ if {$wIn <= 2.3} {
         set order [list D $first $first $second $second D]
         for {set j 0} {$j <= 6} {incr j} { set xc($j) [expr {2.5 + ($j - 3) * $pIn}] }
 
-        # TAIL: five strips on a bar across the middle
-        hwire $y [expr {$xc(0) - 0.145}] [expr {$xc(6) + 0.145}]
-        foreach j {0 1 3 5 6} { at mcon $xc($j) $y 0.17 0.17 }
+        # TAIL: the three inner source strips on a bar across the middle; the dummies'
+        # outer strips are VSS, on local interconnect to the tap beyond the row
+        hwire $y [expr {$xc(1) - 0.145}] [expr {$xc(5) + 0.145}]
+        foreach j {1 3 5} { at mcon $xc($j) $y 0.17 0.17 }
+        foreach j {0 6} {
+            if {$r == 0} {
+                rect li [expr {$xc($j) - 0.085}] [expr {$yTapE - 0.085}] [expr {$xc($j) + 0.085}] [expr {$y - $wIn / 2.0 + 0.2}]
+            } elseif {$r == $nRows - 1} {
+                set yTapAbove [expr {$y + $wIn / 2.0 + 0.275 + 0.085 + 0.235 + 0.205}]
+                rect li [expr {$xc($j) - 0.085}] [expr {$y + $wIn / 2.0 - 0.2}] [expr {$xc($j) + 0.085}] [expr {$yTapAbove + 0.085}]
+            }
+        }
         via1 2.5 $y
         set yTailTop $y
 
@@ -406,7 +432,7 @@ if {$wIn <= 2.3} {
             set yg [expr {$k % 2 == 0 ? $y - $wIn / 2.0 - 0.275 : $y + $wIn / 2.0 + 0.275}]
             set gate [lindex $order $k]
             if {$gate eq "D"} {
-                # dummy gate to its outer contact, which is TAIL
+                # dummy gate to its outer contact, which is VSS: the dummy is off
                 set xs [expr {$k == 0 ? $xc(0) : $xc(6)}]
                 set yStrip [expr {$k == 0 ? $y - $wIn / 2.0 + 0.2 : $y + $wIn / 2.0 - 0.2}]
                 rect li [expr {$xs - 0.085}] [expr {min($yg, $yStrip)}] [expr {$xs + 0.085}] [expr {max($yg, $yStrip)}]
@@ -569,19 +595,35 @@ rect nwell 0 $wellH0 $width $wellH1
 set height [expr {$wellH1 + 0.64}]
 
 # ---------------------------------------------------------------- supply straps
-# VDD: up the right edge from the decap to the reset's tap and the pair's far tap,
-# where it steps on metal3 to the middle, clear of the bitline vias, up to the top tap.
-vwire $xEDGE $yDecap $yTapF 0.28
-foreach y [list $yDecap $yVddA $yTapC] { via1 $xEDGE $y }
-via2 $xEDGE $yTapF
-via2 2.5 $yTapF
-rect m3 2.5 [expr {$yTapF - 0.15}] $xEDGE [expr {$yTapF + 0.15}]
-vwire 2.5 $yTapF $yTapH 0.28
-via1 2.5 $yTapH
+# VDD: up both edges alike, so that the two halves of the SA see the same supply metal;
+# narrower past the bitline vias of the mux and precharge.
+set yVddTop [expr {$yTapF + 0.5}]
+foreach {x xn} [list $xStrapL 0.14 $xStrapR [expr {$width - 0.14}]] {
+    vwire $x $yDecap $yVddTop 0.28
+    vwire $xn $yVddTop $yTapH 0.14
+    foreach y [list $yVddA $yVddB $yTapC] { via1 $x $y }
+    via1 $xn $yTapH
+}
+via1 $xStrapR $yDecap
 
-# VSS: up the left edge through the three p taps
-vwire $xVSS $yTapB $yTapF 0.28
-foreach y [list $yTapB $yTapE $yTapF] { via1 $xVSS $y }
+# VSS: a metal3 sheet over the whole SA, under the metal4 bitlines, so that the bitlines
+# (pair 0 both on the left) couple to ground rather than to one side of the SA. It opens
+# round the input crossovers, joined past their ends, and drops to the p taps on the axis.
+# Gaps of 0.4 um to the crossovers' via pads; 0.15 um in from the sides.
+set gap 0.4
+set xS0 0.15
+set xS1 [expr {$width - 0.15}]
+set yP0 [expr {$yLinkP - 0.365 - $gap}]
+set yP1 [expr {$yLinkP + 0.365 + $gap}]
+set yN0 [expr {$yLinkN - 0.365 - $gap}]
+set yN1 [expr {$yLinkN + 0.365 + $gap}]
+rect m3 $xS0 0 $xS1 $yP0
+rect m3 [expr {max($xTrackP, $xINP) + 0.165 + $gap}] $yP0 $xS1 $yP1
+rect m3 $xS0 $yP1 $xS1 $yN0
+rect m3 $xS0 $yN0 [expr {min($xTrackN, $xINN) - 0.165 - $gap}] $yN1
+rect m3 $xS0 $yN1 $xS1 [expr {$yTapF + 0.365}]
+foreach y [list $yTapA $yTapB $yTapF] { via1 2.5 $y; via2 2.5 $y }
+foreach x [list 0.65 [expr {$width - 0.65}]] { via1 $x $yTapE; via2 $x $yTapE }
 
 # ---------------------------------------------------------------- bitlines
 dict for {net x} $bitline {
