@@ -15,7 +15,8 @@ VWB vdd vdd_wb 0
 
 * enable through the control block's output impedance, 200 ps edges; its high level follows VDD
 * EN is held low through the ramp by reset. Setting powerup_reset=0 raises EN with the supply, the
-* power-up without reset, which is run outside CI and breaks the 0.40 V limit.
+* power-up without reset, which is run outside CI (--at powerup_reset=0); with the VDD-referenced
+* well decap its peak stays under the 0.40 V limit (doc/review.md, R3-3).
 .param powerup_reset=1
 VEN en_src 0 PWL(0 0 10n {vdd*(1-powerup_reset)} 150n {vdd*(1-powerup_reset)} 150.2n {vdd}
 + 400n {vdd} 400.2n 0 550n 0 550.2n {vdd} 1000n {vdd} 1001n {vdd-step_down} 1100n {vdd-step_down}

@@ -194,7 +194,8 @@ R3-10 came from a second reading of the revised plan against the parts that foll
        on the extraction. The first extraction still read at 869 fJ: the input pair's dummies,
        tied wholly to TAIL, loaded the node that every read charges and discharges. The dummies
        are now off, gate and outer strip on VSS, and the input fingers are 3/0.15 instead of
-       4/0.15: 775 fJ extracted, for 7.2 mV of offset sigma.
+       4/0.15: 775 fJ extracted. A stronger mux PMOS (1.5/0.3) and NMOS latch pair (4/0.35),
+       which keep the differential at the SA at the hot slow-PMOS corner, bring it to 793 fJ.
      - row energy_per_read, extracted
    * - R3-8
      - A model fault that refits with the model fails no row, and a schematic patch no longer

@@ -2,11 +2,12 @@
 
 .subckt hs_senseamp INP INN SAE OUTP OUTN VNW VDD VSS
 * Offset budget, sigma referred to the input (DR-12), pair by pair: share of a gate shift that reaches
-* the trip point times sqrt(2) times the pair's sigma(Vt) a side:
+* the trip point times sqrt(2) times the pair's sigma(Vt) a side (shares measured on the schematic
+* with 4/0.15 input fingers, 3/0.35 latch and 1/0.3 mux PMOS, not measured again for these sizes):
 *   input pair    0.80 x 4.35 mV  4.9 mV  (four 3/0.15 fingers a side)
-*   NMOS latch    0.57 x 4.24 mV  3.4 mV
-*   mux PMOS      0.18 x 10.7 mV  2.7 mV  (hs_colmux); mux NMOS 0.00
-* root sum 6.6 mV without the lvt PMOS pair; the offset bench gives 7.2 mV sigma over 50 samples
+*   NMOS latch    0.57 x 3.6 mV   2.9 mV  (4/0.35)
+*   mux PMOS      0.18 x 8.7 mV   2.2 mV  (1.5/0.3, hs_colmux); mux NMOS 0.00
+* root sum 6.1 mV without the lvt PMOS pair; the offset bench gives 7.1 mV sigma over 50 samples
 * at tt on the extracted column, against the 8 mV limit. Kit mismatch is threshold only, per device:
 * sigma(Vt) = A / sqrt(W L) times small-geometry factors (1 + 0.064/L)(1 + 0.25/W)(1 + 0.056/(W L)),
 * A = 3.356 mV um for nfet_01v8; 5.856 mV um for pfet_01v8 with none.
@@ -15,7 +16,7 @@
 
 * tail: 1/0.3 limits the current, so the input pair integrates at a small overdrive before the
 * latch takes over. 2 um cost 20 fJ more a read (tail node, XN and XP) and gave the same offset.
-* The slowest sense delay is 0.95 ns (ss, 105 C, extracted with 3 um input fingers): inside the
+* The slowest sense delay is 0.99 ns (ss, 105 C, extracted with 3 um input fingers): inside the
 * 1.2 ns limit, over the plan's 0.9 ns target (0.83 ns on the schematic with 4 um fingers)
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
@@ -23,7 +24,8 @@ XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd
 * the kit scales each device's mismatch by its own size: eight 2/0.15 fingers gave 7.4 mV offset
 * sigma where one 16/0.15 device gave 5.2 mV; four 4/0.15 fingers gave 6.2 mV (R3-10), schematic.
 * 3 um fingers, not 4: drawn and extracted, the 4 um pair read at 820 fJ, over the 800 fJ limit;
-* 3 um reads at 775 fJ for 7.2 mV of offset sigma (col-energy-extracted.md).
+* 3 um read at 775 fJ, and 793 fJ with the 4 um latch pair and 1.5 um mux PMOS that keep the
+* differential at the SA (col-energy-extracted.md, col-mux-lag-extracted.md).
 * L 0.15 halves the gate charge each read draws
 XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 XINP2 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
@@ -44,9 +46,10 @@ XDUM2 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544
 XDUM3 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 XDUM4 TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.362 m=1
 
-* NMOS latch pair: 3/0.35, one finger each, 4.24 mV a device; 4 um cost 15 fJ a read
-XLATNN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-XLATNP OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* NMOS latch pair: 4/0.35, one finger each. 4 um instead of 3 costs 17 fJ a read and buys back the
+* offset that the stronger mux PMOS adds (col-mux-lag-extracted.md)
+XLATNN OUTN OUTP XN VSS sky130_fd_pr__nfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XLATNP OUTP OUTN XP VSS sky130_fd_pr__nfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * PMOS latch pair in the forward-biased well: lvt 1/0.35, so that it conducts where both outputs
 * stall together (about 0.65 V at ss, -40 C, 1.62 V) and the loop regenerates there. The standard

@@ -71,9 +71,12 @@ answers the design review finding by finding.
 | SAE | out | sense enable, for the row driver |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-Hold RST_N low while VDD ramps and release it once the supply has settled: released during a fast
-ramp with MODE at 1, the generator starts while the well still follows the supply, and the forward
-bias overshoots far past 0.40 V (doc/review.md, R3-3).
+Hold RST_N low while VDD ramps and release it once the supply has settled. Reset holds FBB_EN low,
+so the tie keeps the well at VDD while the generator's reference and the registers are not yet
+defined. Before the well decap was referenced to VDD, a release during a 10 ns ramp with MODE at 1
+took the forward bias to 0.82 to 0.93 V; with it, the same power-up without reset peaked at 0.316
+to 0.374 V, under the 0.40 V limit (doc/review.md, R3-3), but only the power-up with reset is held
+to the limit in CI.
 
 The row driver must drop the wordline on SAE: WL = row select AND CLK AND NOT SAE. Row select and
 WLT must fall early in CLK low, so that DLY is low before CLK rises, because a WLT held into the next

@@ -20,9 +20,11 @@ Cause, read from the extracted netlist of that run:
 |---|---|---|
 | 0 | as drawn first | 869.1 |
 | 1 | dummies off: gate and outer strip on VSS, only the shared inner strip on TAIL; TAIL bar on the three inner strips only | 819.8 |
-| 2 | as 1, input fingers 3/0.15 instead of 4/0.15 (four a side, dummies 3/0.15) | 775.2 (kept) |
+| 2 | as 1, input fingers 3/0.15 instead of 4/0.15 (four a side, dummies 3/0.15) | 775.2 |
+| 3 | as 2, mux PMOS 1.5/0.3 and NMOS latch pair 4/0.35, for the differential at the SA (col-mux-lag-extracted.md) | 792.8 (kept) |
 
-Runs: attempt 0 energy0, attempt 1 energyA, attempt 2 energyB, all
+Runs: attempt 0 energy0, attempt 1 energyA, attempt 2 energyB, attempt 3 en (a worktree of e1c754e
+with the sizes changed), all
 `signoff sim signoff/habsense.toml energy --corner tt --samples 0 -j 1` on the extracted column
 (DRC and LVS of each layout passed: `signoff run signoff/hs_column.toml --only drc,lvs`).
 

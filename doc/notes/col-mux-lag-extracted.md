@@ -1,29 +1,36 @@
 # SA inputs lag the bitlines through the mux (extracted)
 
-Symptom: with the column extracted, the slice's least differential at the SA inputs as SAE rises
-fell to 72.8 mV at fs (`signoff sim signoff/habsense.toml slice --corner fs --samples 0`, this
-design), against 87.9 mV on the schematic of af09c05; limit 70 mV (slice_differential). The delay
-line's own bench at fs gives 75.6 mV at the SA inputs, while the bitlines themselves are 105.5 mV
-apart at the same instant (`signoff sim signoff/habsense.toml sedelay --corner fs --samples 0`,
-dv_mv against dv_bl_mv).
+Symptom: with the column extracted (input fingers 3/0.15, mux PMOS 1/0.3, NMOS latch pair 3/0.35),
+the slice's least differential at the SA inputs as SAE rises fell to 72.8 mV at fs, against 87.9 mV
+on the schematic of af09c05 (limit 70 mV, slice_differential); at the crossing sf_hot (sf, 1.62 V,
+105 C) it was 59.5 mV, and the delay line's own bench gave 65.1 mV there while the bitlines were
+120.5 mV apart at the same instant (sedelay dv_mv against dv_bl_mv).
 
-Cause: INP and INN follow the falling bitline through the mux PMOS (1/0.3, about 10 kohm near the
-top of the supply) into the input pair's gates and the drawn wiring of the inputs, which the
-schematic did not have: about 3 fF to VDD, 3 fF to VSS and 2.1 fF between INP and INN (counted
-twice for a differential), plus coupling to TAIL, XN and XP. The RC lags the bitline, so part of the
-bitline differential has not reached the SA when it fires.
+Cause: INP and INN follow the falling bitline through the mux PMOS into the input pair's gates and
+the drawn wiring of the inputs, which the schematic did not have: about 3 fF to VDD, 3 fF to VSS and
+2.1 fF between INP and INN (counted twice for a differential), plus coupling to TAIL, XN and XP. The
+RC lags the bitline, most where the PMOS is slow and the delay line (which tracks the cell's NMOS)
+is fast: sf, hot.
 
-| attempt | change | sedelay dv_mv at fs | offset sigma (50 samples, tt) | energy_fj (tt) |
-|---|---|---|---|---|
-| kept | mux PMOS 1/0.3, input fingers 3/0.15 | 75.6 | 7.17 mV | 775.2 |
-| 1 | mux PMOS 2/0.3 (layout and schematic; DRC and LVS passed) | 85.7 | 8.61 mV, over the 8 mV limit | 775.8 |
+| design | mux PMOS | NMOS latch | offset sigma, tt | energy_fj, tt | sedelay dv_mv, fs | sedelay dv_mv, sf_hot | slice dv_min_mv, fs / sf_hot |
+|---|---|---|---|---|---|---|---|
+| start | 1/0.3 | 3/0.35 | 7.17 mV | 775.2 | 75.6 | 65.1 | 72.8 / 59.5 |
+| attempt 1 | 2/0.3 | 3/0.35 | 8.61 mV (over 8) | 775.8 | 85.7 | not run | not run |
+| attempt 2 | 1.5/0.3 | 3/0.35 | 8.20 mV (over 8) | 775.5 | not run | 77.3 | not run |
+| attempt 3 | 2/0.3 | 4/0.35 | 7.99 mV | 793.1 | not run | 83.5 | not run |
+| attempt 4, kept | 1.5/0.3 | 4/0.35 | 7.12 mV | 792.8 | not run | 77.2 | 77.6 / 62.8 |
 
-Runs: `signoff sim signoff/habsense.toml sedelay --corner fs --samples 0`, `... offset --corner tt
---samples 50` and `... energy --corner tt --samples 0`, each on the extracted column of its design.
+Each design was drawn (layout/hs_column.tcl and the schematic together; DRC and LVS passed) and run
+extracted: `signoff sim signoff/habsense.toml offset --corner tt --samples 50`, `... energy --corner
+tt --samples 0`, `... sedelay --corner fs --samples 0` and `... slice --corner fs --samples 0`; the
+sf_hot figures from `python3 scripts/crossings.py --bench sedelay --corner sf_hot` (and `--bench
+slice`). A stronger mux PMOS pulls the inputs back after the tail's kickback, which raises the NMOS
+latch pair's share of the offset (as 2/0.15 had done on the schematic); the 4 um latch pair buys it
+back for 17 fJ a read. The kept design's worst sense delay is 0.99 ns (ss, 105 C, limit 1.2 ns).
 
-Attempt 1 was dropped: a stronger mux PMOS pulls the inputs back after the tail's kickback, which
-raises the NMOS latch pair's share of the offset (as 2/0.15 had done on the schematic, hs_colmux).
-The kept design meets every row with thin margins at fs: slice 72.8 mV, sedelay 75.6 mV, and the
-delay line's 3-sigma early edge at tt 74.0 mV (`... sedelay --corner tt --samples 50`, row
-sedelay_differential_3sigma). The 3-sigma edge at fs is not a row and was not run. Untried: less
-coupling between INP and INN in the layout (their metal3 crossovers and parallel metal2 tracks).
+Still open: at sf_hot the slice's read in low-power mode (read 5: row 1, pair 0, the weak cell)
+sees 62.8 mV at SAE, under the 70 mV of slice_differential, and the slice counts it as an error
+although DOUT is right; the same cell read in fast mode sees 87.1 to 88.0 mV. The low-power read is
+6 to 25 mV short of the fast-mode read at every corner run (tt 86.0 against 101.5 mV, fs 72.8
+against 78.8 mV before attempt 4), with its high input about 17 mV lower at SAE; the cause was not
+traced. It stands in signoff/pending.
