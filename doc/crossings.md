@@ -6,7 +6,7 @@ outside CI, through `signoff sim` on a configuration that adds these corners to
 `signoff/habsense.toml`, and each row that judges the bench at every corner is shown with its
 figure and limit. A run that fails or prints no figure counts as a miss.
 
-Command: `python3 scripts/crossings.py --jobs 2`, on commit 5007f41 with uncommitted changes. 77 of 78 results met.
+Command: `python3 scripts/crossings.py --jobs 2`, on commit 31bcb6d with uncommitted changes. 76 of 78 results met.
 
 ## Corners
 
@@ -26,80 +26,80 @@ capacitors: wellbias.
 
 | Bench | Row | Corner | Where | Figure | Limit | Result |
 |---|---|---|---|---|---|---|
-| sense_fast | sense_delay_fast | ss_hot | ss_hot temp=105.0 | 0.639589 ns | at most 1.2 ns | met on the schematic |
+| sense_fast | sense_delay_fast | ss_hot | ss_hot temp=105.0 | 0.989818 ns | at most 1.2 ns | met on the schematic |
 | sense_fast | correct_read_fast | ss_hot | ss_hot temp=105.0 | 1 | at least 1 | met on the schematic |
-| sense_fast | sense_delay_fast | fs_cold | fs_cold temp=-40.0 | 0.507262 ns | at most 1.2 ns | met on the schematic |
+| sense_fast | sense_delay_fast | fs_cold | fs_cold temp=-40.0 | 0.763342 ns | at most 1.2 ns | met on the schematic |
 | sense_fast | correct_read_fast | fs_cold | fs_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
-| sense_fast | sense_delay_fast | sf_hot | sf_hot temp=105.0 | 0.579657 ns | at most 1.2 ns | met on the schematic |
+| sense_fast | sense_delay_fast | sf_hot | sf_hot temp=105.0 | 0.818866 ns | at most 1.2 ns | met on the schematic |
 | sense_fast | correct_read_fast | sf_hot | sf_hot temp=105.0 | 1 | at least 1 | met on the schematic |
-| sense_fast | sense_delay_fast | ff_cold | ff_cold temp=-40.0 | 0.327152 ns | at most 1.2 ns | met on the schematic |
+| sense_fast | sense_delay_fast | ff_cold | ff_cold temp=-40.0 | 0.451051 ns | at most 1.2 ns | met on the schematic |
 | sense_fast | correct_read_fast | ff_cold | ff_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
-| sense_lp | sense_delay_lp | ss_hot | ss_hot temp=105.0 | 0.641399 ns | at most 1.6 ns | met on the schematic |
+| sense_lp | sense_delay_lp | ss_hot | ss_hot temp=105.0 | 0.993327 ns | at most 1.6 ns | met on the schematic |
 | sense_lp | correct_read_lp | ss_hot | ss_hot temp=105.0 | 1 | at least 1 | met on the schematic |
-| sense_lp | sense_delay_lp | fs_cold | fs_cold temp=-40.0 | 0.508786 ns | at most 1.6 ns | met on the schematic |
+| sense_lp | sense_delay_lp | fs_cold | fs_cold temp=-40.0 | 0.7656 ns | at most 1.6 ns | met on the schematic |
 | sense_lp | correct_read_lp | fs_cold | fs_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
-| sense_lp | sense_delay_lp | sf_hot | sf_hot temp=105.0 | 0.581642 ns | at most 1.6 ns | met on the schematic |
+| sense_lp | sense_delay_lp | sf_hot | sf_hot temp=105.0 | 0.821517 ns | at most 1.6 ns | met on the schematic |
 | sense_lp | correct_read_lp | sf_hot | sf_hot temp=105.0 | 1 | at least 1 | met on the schematic |
-| sense_lp | sense_delay_lp | ff_cold | ff_cold temp=-40.0 | 0.327839 ns | at most 1.6 ns | met on the schematic |
+| sense_lp | sense_delay_lp | ff_cold | ff_cold temp=-40.0 | 0.451571 ns | at most 1.6 ns | met on the schematic |
 | sense_lp | correct_read_lp | ff_cold | ff_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
-| wellbias | well_low_power_current | ss_hot | ss_hot temp=105.0 | 0.0132204 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | ss_hot | ss_hot temp=105.0 | 22.665 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | ss_hot | ss_hot temp=105.0 | 0.290467 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | ss_hot | ss_hot temp=105.0 | 0.30641 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | ss_hot | ss_hot temp=105.0 | 0.319412 V | at most 0.4 V | met on the schematic |
-| wellbias | well_startup | ss_hot | ss_hot temp=105.0 | 22.665 ns | at most 100 ns | met on the schematic |
-| wellbias | well_buffer_stability | ss_hot | ss_hot temp=105.0 | 0.0194692 % | at most 10 % | met on the schematic |
-| wellbias | well_low_power_current | fs_cold | fs_cold temp=-40.0 | 0.00496621 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | fs_cold | fs_cold temp=-40.0 | 16.7642 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | fs_cold | fs_cold temp=-40.0 | 0.2792176 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | fs_cold | fs_cold temp=-40.0 | 0.290098 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | fs_cold | fs_cold temp=-40.0 | 0.301286 V | at most 0.4 V | met on the schematic |
-| wellbias | well_startup | fs_cold | fs_cold temp=-40.0 | 16.7642 ns | at most 100 ns | met on the schematic |
-| wellbias | well_buffer_stability | fs_cold | fs_cold temp=-40.0 | 0.00367667 % | at most 10 % | met on the schematic |
-| wellbias | well_low_power_current | sf_hot | sf_hot temp=105.0 | 0.0293199 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | sf_hot | sf_hot temp=105.0 | 14.2186 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | sf_hot | sf_hot temp=105.0 | 0.300399 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | sf_hot | sf_hot temp=105.0 | 0.315921 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | sf_hot | sf_hot temp=105.0 | 0.3269624 V | at most 0.4 V | met on the schematic |
-| wellbias | well_startup | sf_hot | sf_hot temp=105.0 | 14.2186 ns | at most 100 ns | met on the schematic |
-| wellbias | well_buffer_stability | sf_hot | sf_hot temp=105.0 | 0.0270781 % | at most 10 % | met on the schematic |
-| wellbias | well_low_power_current | ff_cold | ff_cold temp=-40.0 | 0.00573888 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | ff_cold | ff_cold temp=-40.0 | 19.5202 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | ff_cold | ff_cold temp=-40.0 | 0.321508 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | ff_cold | ff_cold temp=-40.0 | 0.3306122 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | ff_cold | ff_cold temp=-40.0 | 0.385352 V | at most 0.4 V | met on the schematic |
-| wellbias | well_startup | ff_cold | ff_cold temp=-40.0 | 19.5202 ns | at most 100 ns | met on the schematic |
+| wellbias | well_low_power_current | ss_hot | ss_hot temp=105.0 | 0.0133673 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | ss_hot | ss_hot temp=105.0 | 27.1693 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | ss_hot | ss_hot temp=105.0 | 0.2915729 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | ss_hot | ss_hot temp=105.0 | 0.3071838 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | ss_hot | ss_hot temp=105.0 | 0.321775 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | ss_hot | ss_hot temp=105.0 | 27.1693 ns | at most 100 ns | met on the schematic |
+| wellbias | well_buffer_stability | ss_hot | ss_hot temp=105.0 | 0.0217389 % | at most 10 % | met on the schematic |
+| wellbias | well_low_power_current | fs_cold | fs_cold temp=-40.0 | 0.00402815 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | fs_cold | fs_cold temp=-40.0 | 23.1669 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | fs_cold | fs_cold temp=-40.0 | 0.2757295 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | fs_cold | fs_cold temp=-40.0 | 0.286681 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | fs_cold | fs_cold temp=-40.0 | 0.2979874 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | fs_cold | fs_cold temp=-40.0 | 23.1669 ns | at most 100 ns | met on the schematic |
+| wellbias | well_buffer_stability | fs_cold | fs_cold temp=-40.0 | 0.00547555 % | at most 10 % | met on the schematic |
+| wellbias | well_low_power_current | sf_hot | sf_hot temp=105.0 | 0.0296084 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | sf_hot | sf_hot temp=105.0 | 27.0074 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | sf_hot | sf_hot temp=105.0 | 0.299895 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | sf_hot | sf_hot temp=105.0 | 0.315142 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | sf_hot | sf_hot temp=105.0 | 0.330093 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | sf_hot | sf_hot temp=105.0 | 27.0074 ns | at most 100 ns | met on the schematic |
+| wellbias | well_buffer_stability | sf_hot | sf_hot temp=105.0 | 0.0307559 % | at most 10 % | met on the schematic |
+| wellbias | well_low_power_current | ff_cold | ff_cold temp=-40.0 | 0.00404643 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | ff_cold | ff_cold temp=-40.0 | 11.4252 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | ff_cold | ff_cold temp=-40.0 | 0.3176955 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | ff_cold | ff_cold temp=-40.0 | 0.3269583 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | ff_cold | ff_cold temp=-40.0 | 0.3415871 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | ff_cold | ff_cold temp=-40.0 | 11.4252 ns | at most 100 ns | met on the schematic |
 | wellbias | well_buffer_stability | ff_cold | ff_cold temp=-40.0 | 0 % | at most 10 % | met on the schematic |
-| wellbias | well_low_power_current | ff_res_high | ff_res_high temp=105 | 0.0235831 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | ff_res_high | ff_res_high temp=27 | 30.8258 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | ff_res_high | ff_res_high temp=-40 | 0.3080949 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | ff_res_high | ff_res_high temp=105 | 0.341587 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | ff_res_high | ff_res_high temp=105 | 0.433819 V | at most 0.4 V | missed on the schematic |
-| wellbias | well_startup | ff_res_high | ff_res_high temp=27 | 30.8258 ns | at most 100 ns | met on the schematic |
-| wellbias | well_buffer_stability | ff_res_high | ff_res_high temp=27 | 0.00293312 % | at most 10 % | met on the schematic |
-| wellbias | well_low_power_current | ss_res_low | ss_res_low temp=105 | 0.0133259 nA | at most 10 nA | met on the schematic |
-| wellbias | well_startup_target | ss_res_low | ss_res_low temp=-40 | 28.3097 ns | at most 50 ns | met on the schematic |
-| wellbias | well_forward_bias_low | ss_res_low | ss_res_low temp=-40 | 0.2777379 V | at least 0.25 V | met on the schematic |
-| wellbias | well_forward_bias | ss_res_low | ss_res_low temp=-40 | 0.2909288 V | at least 0.25, at most 0.4 V | met on the schematic |
-| wellbias | well_forward_bias_peak | ss_res_low | ss_res_low temp=105 | 0.3265644 V | at most 0.4 V | met on the schematic |
-| wellbias | well_startup | ss_res_low | ss_res_low temp=-40 | 28.3097 ns | at most 100 ns | met on the schematic |
-| wellbias | well_buffer_stability | ss_res_low | ss_res_low temp=-40 | 0.0211741 % | at most 10 % | met on the schematic |
-| slice | slice_differential | ss_hot | ss_hot temp=105.0 | 95.4021 mV | at least 70 mV | met on the schematic |
-| slice | read_access | ss_hot | ss_hot temp=105.0 | 1.54297 ns | at most 4.5 ns | met on the schematic |
+| wellbias | well_low_power_current | ff_res_high | ff_res_high temp=105 | 0.022524 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | ff_res_high | ff_res_high temp=-40 | 19.1194 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | ff_res_high | ff_res_high temp=-40 | 0.303196 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | ff_res_high | ff_res_high temp=105 | 0.3390872 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | ff_res_high | ff_res_high temp=27 | 0.3610012 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | ff_res_high | ff_res_high temp=-40 | 19.1194 ns | at most 100 ns | met on the schematic |
+| wellbias | well_buffer_stability | ff_res_high | ff_res_high temp=27 | 0.00298027 % | at most 10 % | met on the schematic |
+| wellbias | well_low_power_current | ss_res_low | ss_res_low temp=105 | 0.0134968 nA | at most 10 nA | met on the schematic |
+| wellbias | well_startup_target | ss_res_low | ss_res_low temp=-40 | 32.4188 ns | at most 50 ns | met on the schematic |
+| wellbias | well_forward_bias_low | ss_res_low | ss_res_low temp=-40 | 0.27728 V | at least 0.25 V | met on the schematic |
+| wellbias | well_forward_bias | ss_res_low | ss_res_low temp=-40 | 0.2910938 V | at least 0.25, at most 0.4 V | met on the schematic |
+| wellbias | well_forward_bias_peak | ss_res_low | ss_res_low temp=105 | 0.332626 V | at most 0.4 V | met on the schematic |
+| wellbias | well_startup | ss_res_low | ss_res_low temp=-40 | 32.4188 ns | at most 100 ns | met on the schematic |
+| wellbias | well_buffer_stability | ss_res_low | ss_res_low temp=-40 | 0.0410335 % | at most 10 % | met on the schematic |
+| slice | slice_differential | ss_hot | ss_hot temp=105.0 | 82.899 mV | at least 70 mV | met on the schematic |
+| slice | read_access | ss_hot | ss_hot temp=105.0 | 1.85113 ns | at most 4.5 ns | met on the schematic |
 | slice | function | ss_hot | ss_hot temp=105.0 | 0 | at most 0 | met on the schematic |
-| slice | slice_differential | fs_cold | fs_cold temp=-40.0 | 119.86 mV | at least 70 mV | met on the schematic |
-| slice | read_access | fs_cold | fs_cold temp=-40.0 | 1.22955 ns | at most 4.5 ns | met on the schematic |
+| slice | slice_differential | fs_cold | fs_cold temp=-40.0 | 106.795 mV | at least 70 mV | met on the schematic |
+| slice | read_access | fs_cold | fs_cold temp=-40.0 | 1.44722 ns | at most 4.5 ns | met on the schematic |
 | slice | function | fs_cold | fs_cold temp=-40.0 | 0 | at most 0 | met on the schematic |
-| slice | slice_differential | sf_hot | sf_hot temp=105.0 | 80.6676 mV | at least 70 mV | met on the schematic |
-| slice | read_access | sf_hot | sf_hot temp=105.0 | 1.22361 ns | at most 4.5 ns | met on the schematic |
-| slice | function | sf_hot | sf_hot temp=105.0 | 0 | at most 0 | met on the schematic |
-| slice | slice_differential | ff_cold | ff_cold temp=-40.0 | 129.33 mV | at least 70 mV | met on the schematic |
-| slice | read_access | ff_cold | ff_cold temp=-40.0 | 0.712359 ns | at most 4.5 ns | met on the schematic |
+| slice | slice_differential | sf_hot | sf_hot temp=105.0 | 62.8353 mV | at least 70 mV | missed on the schematic |
+| slice | read_access | sf_hot | sf_hot temp=105.0 | 1.42096 ns | at most 4.5 ns | met on the schematic |
+| slice | function | sf_hot | sf_hot temp=105.0 | 1 | at most 0 | missed on the schematic |
+| slice | slice_differential | ff_cold | ff_cold temp=-40.0 | 102.467 mV | at least 70 mV | met on the schematic |
+| slice | read_access | ff_cold | ff_cold temp=-40.0 | 0.817094 ns | at most 4.5 ns | met on the schematic |
 | slice | function | ff_cold | ff_cold temp=-40.0 | 0 | at most 0 | met on the schematic |
-| sedelay | sedelay_differential | ss_hot | ss_hot temp=105.0 | 98.3297 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | fs_cold | fs_cold temp=-40.0 | 123.084 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | sf_hot | sf_hot temp=105.0 | 86.2418 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | ff_cold | ff_cold temp=-40.0 | 140.695 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | ss_hot | ss_hot temp=105.0 | 90.1965 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | fs_cold | fs_cold temp=-40.0 | 112.722 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | sf_hot | sf_hot temp=105.0 | 77.248 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | ff_cold | ff_cold temp=-40.0 | 126.521 mV | at least 70 mV | met on the schematic |
 | regen | regen_near_trip | ss_hot | ss_hot temp=105.0 | 1 | at least 1 | met on the schematic |
 | regen | regen_near_trip | fs_cold | fs_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
 | regen | regen_near_trip | sf_hot | sf_hot temp=105.0 | 1 | at least 1 | met on the schematic |
@@ -119,29 +119,29 @@ capacitors: wellbias.
 
 | Bench | Corner | Seconds | signoff sim exit |
 |---|---|---|---|
-| sense_lp | ss_hot | 17 | 0 |
-| sense_fast | ss_hot | 17 | 0 |
-| wellbias | ss_hot | 48 | 0 |
-| sedelay | ss_hot | 9 | 0 |
+| sense_fast | ss_hot | 11 | 0 |
+| sense_lp | ss_hot | 14 | 0 |
+| wellbias | ss_hot | 37 | 0 |
+| sedelay | ss_hot | 6 | 0 |
 | regen | ss_hot | 6 | 0 |
-| sense_fast | fs_cold | 12 | 0 |
+| sense_fast | fs_cold | 13 | 0 |
 | sense_lp | fs_cold | 13 | 0 |
-| wellbias | fs_cold | 46 | 0 |
-| slice | ss_hot | 213 | 0 |
-| sedelay | fs_cold | 13 | 0 |
-| regen | fs_cold | 8 | 0 |
-| sense_fast | sf_hot | 13 | 0 |
-| sense_lp | sf_hot | 15 | 0 |
-| wellbias | sf_hot | 65 | 0 |
-| slice | fs_cold | 254 | 0 |
-| sedelay | sf_hot | 11 | 0 |
-| regen | sf_hot | 7 | 0 |
-| sense_fast | ff_cold | 17 | 0 |
-| sense_lp | ff_cold | 13 | 0 |
-| wellbias | ff_cold | 45 | 0 |
-| slice | sf_hot | 227 | 0 |
-| sedelay | ff_cold | 11 | 0 |
-| regen | ff_cold | 8 | 0 |
-| wellbias | ff_res_high | 176 | 1 |
-| slice | ff_cold | 328 | 0 |
-| wellbias | ss_res_low | 158 | 0 |
+| wellbias | fs_cold | 36 | 0 |
+| slice | ss_hot | 189 | 0 |
+| sedelay | fs_cold | 6 | 0 |
+| regen | fs_cold | 5 | 0 |
+| sense_fast | sf_hot | 9 | 0 |
+| sense_lp | sf_hot | 11 | 0 |
+| wellbias | sf_hot | 35 | 0 |
+| slice | fs_cold | 198 | 0 |
+| sedelay | sf_hot | 6 | 0 |
+| regen | sf_hot | 5 | 0 |
+| sense_fast | ff_cold | 9 | 0 |
+| sense_lp | ff_cold | 10 | 0 |
+| wellbias | ff_cold | 43 | 0 |
+| slice | sf_hot | 192 | 1 |
+| sedelay | ff_cold | 6 | 0 |
+| regen | ff_cold | 5 | 0 |
+| wellbias | ff_res_high | 117 | 0 |
+| slice | ff_cold | 238 | 0 |
+| wellbias | ss_res_low | 110 | 0 |
