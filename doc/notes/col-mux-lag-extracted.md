@@ -28,9 +28,16 @@ slice`). A stronger mux PMOS pulls the inputs back after the tail's kickback, wh
 latch pair's share of the offset (as 2/0.15 had done on the schematic); the 4 um latch pair buys it
 back for 17 fJ a read. The kept design's worst sense delay is 0.99 ns (ss, 105 C, limit 1.2 ns).
 
-Still open: at sf_hot the slice's read in low-power mode (read 5: row 1, pair 0, the weak cell)
-sees 62.8 mV at SAE, under the 70 mV of slice_differential, and the slice counts it as an error
-although DOUT is right; the same cell read in fast mode sees 87.1 to 88.0 mV. The low-power read is
-6 to 25 mV short of the fast-mode read at every corner run (tt 86.0 against 101.5 mV, fs 72.8
-against 78.8 mV before attempt 4), with its high input about 17 mV lower at SAE; the cause was not
-traced. It stands in signoff/pending.
+Still open: the first read after a mux switch. In the slice, read 5 (row 1, pair 0, the weak cell,
+right after reads of pair 1) sees 62.8 mV at SAE at sf_hot and 69.2 mV at ff (CI of 5384d62), under
+the 70 mV of slice_differential, and counts as an error although DOUT is right; the same cell read
+without a switch sees 87 mV (sf_hot) and 103 mV (ff). It looked like a low-power-mode shortfall,
+since read 5 is also the first low-power read, but the slice deck of that CI run at ff, run again by
+hand with extra measures and with MODE held at 1 throughout, gives the same 68.3 mV for read 5 with
+VNW at 1.62 V: the mode plays no part. The bitlines are 125.7 mV apart at SAE in read 5 against
+134.1 mV in read 1, and INP and INN both sit at VDD 0.1 ns before CLK rises, so the loss is at the
+SA inputs after CLK rises. Cause: CSEL is registered on CLK rise, so S0, S0_N, S1 and S1_N switch
+together with WL; the select edges couple through the mux devices' gate capacitance into INP and
+INN (about 25 fF each), which must then recover through the mux PMOS while the cell discharges.
+Planned fix, with the control logic's RTL: let the mux follow CSEL in CLK low (a latch open while
+CLK is low), so that the inputs settle during the precharge. Listed in signoff/pending.
