@@ -14,9 +14,9 @@ VMODE mode_src 0 0
 RMODE mode_src mode 100
 
 * reads at 2, 12, 22 and 32 ns: pair 1, the weak cell, pair 1, the weak cell, EMA 1 from 18 ns.
-* CSEL is taken at the CLK rise that starts a read, so the mux switches as the weak cell's
-* WL rises, from a pair whose opposite read pulled INN down; the slice's least differential
-* comes from this case.
+* CSEL changes 1 ns into CLK low and hs_ctrl's latch passes it at once, so the mux switches during
+* the precharge, from a pair whose opposite read pulled INN down, and the weak cell is read right
+* after the switch.
 VCSEL csel_src 0 PWL(0 {vdd} 8.000n {vdd} 8.080n 0 18.000n 0 18.080n {vdd} 28.000n {vdd} 28.080n 0)
 RCSEL csel_src csel 100
 VEMA ema_src 0 PWL(0 0 18.000n 0 18.080n {vdd})

@@ -1,8 +1,12 @@
 * Read-path control
 
 .subckt hs_ctrl CLK RST_N CSEL MODE DLY PRE_N S0 S0_N S1 S1_N SAE FBB_EN VDD VSS
-* register CSEL on the CLK rise that starts the read
-XCSELREG CLK CSEL RST_N VSS VSS VDD VDD CSEL_Q sky130_fd_sc_hd__dfrtp_1
+* take CSEL in a latch open while CLK is low and closed while it is high, so the mux switches
+* during the precharge, when CSEL changes, and is still for the whole sense. Registered on the
+* CLK rise that starts the read, the selects switched with WL; their edges kicked INP and INN
+* (about 25 fF each) and the first read after a switch lost a third of its differential to the
+* recovery through the mux PMOS (69 mV at SAE at ff; doc/notes/col-mux-lag-extracted.md)
+XCSELLAT CSEL CLK RST_N VSS VSS VDD VDD CSEL_Q sky130_fd_sc_hd__dlrtn_1
 
 * register MODE on CLK fall, so a mode change never lands inside a sense
 XMODEREG CLK MODE RST_N VSS VSS VDD VDD MODE_Q sky130_fd_sc_hd__dfrtn_1
