@@ -32,13 +32,16 @@ plots:
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs 2
 
-# column layout from its Magic script: build/layout/hs_column.gds
+# layouts from their Magic scripts: build/layout/CELL.gds for each drawn cell
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := hs_column hs_outlatch hs_wellbias
 layout:
-	rm -f build/layout/hs_column.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_column.tcl </dev/null
-	test -s build/layout/hs_column.gds
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 # layout plot for the datasheet: doc/img/layout.png
 layout-png: layout

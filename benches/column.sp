@@ -61,9 +61,13 @@ ICELLOPEN blb1 0 PWL(0 0 41.4n 0 41.45n {qopen/1n} 42.4n {qopen/1n} 42.45n 0)
 BCELL0 bl0 0 I={icell} * v(win0) * 0.5 * (1 - tanh((v(blb0) - v(bl0) - {dvset}) / 1m))
 BCELL1 blb1 0 I={icell} * v(win1) * 0.5 * (1 - tanh((v(bl1) - v(blb1) - {dvset}) / 1m))
 
-* leak the other 240 rows from the bitline that stays high
-XROWS0 bl0 blb0 vdd 0 0 hs_rows240
-XROWS1 bl1 blb1 0 vdd 0 hs_rows240
+* leak the other 240 rows from the bitline that stays high: the access devices of 240 cells a
+* bitline, gate at VSS, source on the stored level, as hs_rows240 does in the other benches; written
+* here as kit devices so that every cell this bench loads is drawn
+XOFF0L bl0 0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=240
+XOFF0R blb0 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=240
+XOFF1L bl1 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=240
+XOFF1R blb1 0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=240
 
 * lump the rest of 250 fF a bitline
 .param clump=187f

@@ -29,42 +29,54 @@ well-bias generator, a sense-enable delay line and the control logic among its e
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads; no block is
-drawn yet, so nothing here is extracted. Each figure names the run that made it.
+The sense column (precharges, mux, SA and well decap) is drawn (layout/hs_column.tcl) and every
+row that names it simulates its Magic extraction; the rest of the slice (generator, delay line,
+control, output latches) is the schematic with junction areas and estimated wire loads outside the
+drawn columns. Each figure names its netlist and the run that made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.647 ns | ss, 105 C | 1.2 ns | schematic | CI af09c05 |
-| sense delay, low power | 0.651 ns | ss, 105 C | 1.6 ns | schematic | CI af09c05 |
-| offset sigma, 50 samples | 4.44 mV | tt | 8 mV (stretch 5) | schematic | CI af09c05 |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | schematic | CI af09c05 |
-| slice: wrong or unresolved bits | 0 | every corner | 0 | schematic | CI af09c05 |
-| read access | 1.488 ns | ss | 4.5 ns | schematic | CI af09c05 |
-| least differential at SAE | 87.9 mV | fs | 70 mV | schematic | CI af09c05 |
-| energy per read and column | 750.1 fJ | tt | 800 fJ | schematic | CI af09c05 |
-| forward bias, fast mode | 0.284 V to 0.358 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI af09c05 |
-| highest forward bias | 0.370 V (ff, 105 C) | ff, 105 C | 0.40 V | schematic | CI af09c05 |
-| well settling | 45.1 ns (ss, 105 C) | ss, 105 C | 100 ns (target 50) | schematic | CI af09c05 |
-| follower overshoot | 0.18 % | sf, -40 C | 10 % | schematic | CI af09c05 |
-| generator current, low power | 0.029 nA (sf, 105 C) | sf, 105 C | 10 nA | schematic | CI af09c05 |
+| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 5384d62 |
+| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 5384d62 |
+| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 5384d62 |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 5384d62 |
+| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 5384d62 |
+| energy per read and column | 792.8 fJ | tt | 800 fJ | column extracted | CI 5384d62 |
+| read access | 1.711 ns | ss | 4.5 ns | column extracted | CI 5384d62 |
+| least differential at SAE, slice | 69.2 mV, **unmet** | ff | 70 mV | column extracted | CI 5384d62 |
+| slice: wrong or unresolved bits | 1 at ff, **unmet** (the read above, counted as an error; DOUT right) | ff | 0 | column extracted | CI 5384d62 |
+| differential at SAE, delay-line bench | 82.7 mV; 86.9 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 5384d62 |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 5384d62 |
+| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 5384d62 |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 5384d62 |
+| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 5384d62 |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 5384d62 |
+| hs_column DRC, LVS, extraction | pass, 5.00 x 40.63 um | - | - | layout | CI 5384d62 |
 
-CI af09c05 is `.ci/run` on a clean clone of commit af09c05 (2026-12-25), which runs `signoff run
-signoff/habsense.toml` whole: its verdict was SIGNOFF OPEN, the open items being the rows and parts in
-signoff/pending. The datasheet (doc/datasheet.md) gives typical values and plots.
+CI 5384d62 is `.ci/run` on a clean clone of commit 5384d62 (2026-12-25), which ran `signoff run` whole
+on signoff/habsense.toml and signoff/hs_column.toml; the later commits change only the pending list
+and documents. Its verdict was SIGNOFF FAIL on two rows that were not yet in signoff/pending (the
+slice at ff, above) and on column_correct_read, which signoff judges with the column bench's
+undrawn load cells; all three are now listed there with their reasons. Every crossing corner (ss at
+105 C, fs at -40 C, sf at 105 C, ff at -40 C and 1.98 V, passives against devices) is in
+doc/crossings.md: 76 of 78 results met, the miss being the same first read after a mux switch at
+sf, 105 C. The datasheet (doc/datasheet.md) gives typical values and plots; doc/review.md answers
+the design reviews case by case.
 
-The rows of the specification whose parts are not built yet (model, logic, flow), the layout of
-hs_column and the planned faults are listed in signoff/pending with their reasons. doc/review.md
-answers the design review finding by finding.
+What is open stands in signoff/pending: the rows of the parts not built yet (model, logic, flow)
+with their planned faults, the slice's first read after a mux switch at ff and at the crossing sf
+at 105 C (traced to the mux selects switching at CLK rise; the fix comes with the control logic),
+and column_correct_read until the column bench's load cells are drawn.
 
 ## Using the slice
 
 | port | direction | function |
 |---|---|---|
 | CLK | in | 10 ns cycle, high 5 ns; precharge while low, sense while high |
-| RST_N | in | low: well tie on, CSEL and MODE registers cleared |
+| RST_N | in | low: well tie on, CSEL latch and MODE register cleared |
 | MODE | in | 1 fast (forward-biased well), 0 low power; registered on CLK fall |
 | EMA | in | 1 adds about 40 % to the sense-enable delay for extra read margin |
-| CSEL | in | pair select of the 2:1 mux, registered on CLK rise |
+| CSEL | in | pair select of the 2:1 mux: followed while CLK is low, held while CLK is high |
 | WLT | in | wordline timing from the row decoder; starts the delay line |
 | BL0..BL15, BLB0..BLB15 | inout | bitline pairs, pair 2k and 2k+1 on column k |
 | DOUT0..DOUT7 | out | read data, held until the next read resolves |
@@ -80,7 +92,8 @@ to the limit in CI.
 
 The row driver must drop the wordline on SAE: WL = row select AND CLK AND NOT SAE. Row select and
 WLT must fall early in CLK low, so that DLY is low before CLK rises, because a WLT held into the next
-cycle fires its sense enable at once. Change EMA, CSEL and row select in CLK low. A read that follows
+cycle fires its sense enable at once. Change EMA, CSEL and row select early in CLK low: the mux
+follows CSEL at once, and its inputs need the rest of the precharge to settle. A read that follows
 a switch to fast mode is correct at once and reaches fast-mode speed once the well has settled.
 
 ## Commands

@@ -6,7 +6,7 @@ outside CI, through `signoff sim` on a configuration that adds these corners to
 `signoff/habsense.toml`, and each row that judges the bench at every corner is shown with its
 figure and limit. A run that fails or prints no figure counts as a miss.
 
-Command: `python3 scripts/crossings.py --jobs 2`, on commit 31bcb6d with uncommitted changes. 76 of 78 results met.
+Command: `python3 scripts/crossings.py --jobs 2`, on commit de35967 with uncommitted changes. 78 of 78 results met.
 
 ## Corners
 
@@ -84,22 +84,22 @@ capacitors: wellbias.
 | wellbias | well_forward_bias_peak | ss_res_low | ss_res_low temp=105 | 0.332626 V | at most 0.4 V | met on the schematic |
 | wellbias | well_startup | ss_res_low | ss_res_low temp=-40 | 32.4188 ns | at most 100 ns | met on the schematic |
 | wellbias | well_buffer_stability | ss_res_low | ss_res_low temp=-40 | 0.0410335 % | at most 10 % | met on the schematic |
-| slice | slice_differential | ss_hot | ss_hot temp=105.0 | 82.899 mV | at least 70 mV | met on the schematic |
-| slice | read_access | ss_hot | ss_hot temp=105.0 | 1.85113 ns | at most 4.5 ns | met on the schematic |
+| slice | slice_differential | ss_hot | ss_hot temp=105.0 | 93.0186 mV | at least 70 mV | met on the schematic |
+| slice | read_access | ss_hot | ss_hot temp=105.0 | 1.85112 ns | at most 4.5 ns | met on the schematic |
 | slice | function | ss_hot | ss_hot temp=105.0 | 0 | at most 0 | met on the schematic |
-| slice | slice_differential | fs_cold | fs_cold temp=-40.0 | 106.795 mV | at least 70 mV | met on the schematic |
+| slice | slice_differential | fs_cold | fs_cold temp=-40.0 | 114.2 mV | at least 70 mV | met on the schematic |
 | slice | read_access | fs_cold | fs_cold temp=-40.0 | 1.44722 ns | at most 4.5 ns | met on the schematic |
 | slice | function | fs_cold | fs_cold temp=-40.0 | 0 | at most 0 | met on the schematic |
-| slice | slice_differential | sf_hot | sf_hot temp=105.0 | 62.8353 mV | at least 70 mV | missed on the schematic |
+| slice | slice_differential | sf_hot | sf_hot temp=105.0 | 87.1407 mV | at least 70 mV | met on the schematic |
 | slice | read_access | sf_hot | sf_hot temp=105.0 | 1.42096 ns | at most 4.5 ns | met on the schematic |
-| slice | function | sf_hot | sf_hot temp=105.0 | 1 | at most 0 | missed on the schematic |
-| slice | slice_differential | ff_cold | ff_cold temp=-40.0 | 102.467 mV | at least 70 mV | met on the schematic |
-| slice | read_access | ff_cold | ff_cold temp=-40.0 | 0.817094 ns | at most 4.5 ns | met on the schematic |
+| slice | function | sf_hot | sf_hot temp=105.0 | 0 | at most 0 | met on the schematic |
+| slice | slice_differential | ff_cold | ff_cold temp=-40.0 | 135.963 mV | at least 70 mV | met on the schematic |
+| slice | read_access | ff_cold | ff_cold temp=-40.0 | 0.817095 ns | at most 4.5 ns | met on the schematic |
 | slice | function | ff_cold | ff_cold temp=-40.0 | 0 | at most 0 | met on the schematic |
-| sedelay | sedelay_differential | ss_hot | ss_hot temp=105.0 | 90.1965 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | fs_cold | fs_cold temp=-40.0 | 112.722 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | sf_hot | sf_hot temp=105.0 | 77.248 mV | at least 70 mV | met on the schematic |
-| sedelay | sedelay_differential | ff_cold | ff_cold temp=-40.0 | 126.521 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | ss_hot | ss_hot temp=105.0 | 95.2167 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | fs_cold | fs_cold temp=-40.0 | 116.842 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | sf_hot | sf_hot temp=105.0 | 89.5707 mV | at least 70 mV | met on the schematic |
+| sedelay | sedelay_differential | ff_cold | ff_cold temp=-40.0 | 140.678 mV | at least 70 mV | met on the schematic |
 | regen | regen_near_trip | ss_hot | ss_hot temp=105.0 | 1 | at least 1 | met on the schematic |
 | regen | regen_near_trip | fs_cold | fs_cold temp=-40.0 | 1 | at least 1 | met on the schematic |
 | regen | regen_near_trip | sf_hot | sf_hot temp=105.0 | 1 | at least 1 | met on the schematic |
@@ -119,29 +119,29 @@ capacitors: wellbias.
 
 | Bench | Corner | Seconds | signoff sim exit |
 |---|---|---|---|
-| sense_fast | ss_hot | 11 | 0 |
-| sense_lp | ss_hot | 14 | 0 |
-| wellbias | ss_hot | 37 | 0 |
-| sedelay | ss_hot | 6 | 0 |
-| regen | ss_hot | 6 | 0 |
-| sense_fast | fs_cold | 13 | 0 |
-| sense_lp | fs_cold | 13 | 0 |
-| wellbias | fs_cold | 36 | 0 |
-| slice | ss_hot | 189 | 0 |
-| sedelay | fs_cold | 6 | 0 |
-| regen | fs_cold | 5 | 0 |
-| sense_fast | sf_hot | 9 | 0 |
-| sense_lp | sf_hot | 11 | 0 |
-| wellbias | sf_hot | 35 | 0 |
-| slice | fs_cold | 198 | 0 |
-| sedelay | sf_hot | 6 | 0 |
-| regen | sf_hot | 5 | 0 |
-| sense_fast | ff_cold | 9 | 0 |
-| sense_lp | ff_cold | 10 | 0 |
-| wellbias | ff_cold | 43 | 0 |
-| slice | sf_hot | 192 | 1 |
+| sense_fast | ss_hot | 28 | 0 |
+| sense_lp | ss_hot | 28 | 0 |
+| wellbias | ss_hot | 90 | 0 |
+| sedelay | ss_hot | 7 | 0 |
+| regen | ss_hot | 9 | 0 |
+| sense_fast | fs_cold | 15 | 0 |
+| sense_lp | fs_cold | 20 | 0 |
+| wellbias | fs_cold | 55 | 0 |
+| slice | ss_hot | 324 | 0 |
+| sedelay | fs_cold | 9 | 0 |
+| regen | fs_cold | 11 | 0 |
+| sense_fast | sf_hot | 15 | 0 |
+| sense_lp | sf_hot | 26 | 0 |
+| wellbias | sf_hot | 73 | 0 |
+| slice | fs_cold | 378 | 0 |
+| sedelay | sf_hot | 10 | 0 |
+| regen | sf_hot | 6 | 0 |
+| sense_fast | ff_cold | 10 | 0 |
+| sense_lp | ff_cold | 11 | 0 |
+| wellbias | ff_cold | 37 | 0 |
+| slice | sf_hot | 233 | 0 |
 | sedelay | ff_cold | 6 | 0 |
 | regen | ff_cold | 5 | 0 |
-| wellbias | ff_res_high | 117 | 0 |
-| slice | ff_cold | 238 | 0 |
-| wellbias | ss_res_low | 110 | 0 |
+| wellbias | ff_res_high | 99 | 0 |
+| slice | ff_cold | 206 | 0 |
+| wellbias | ss_res_low | 96 | 0 |

@@ -59,12 +59,15 @@ does the same for the last run in build/):
 - The row driver drops the wordline on SAE: WL = row select AND CLK AND NOT SAE.
 - Row select and WLT fall early in CLK low, so that the delay line's output DLY is low before CLK
   rises; a WLT held into the next cycle fires its sense enable at once.
-- Change EMA, CSEL and row select in CLK low. CSEL is registered on CLK rise, MODE on CLK fall.
+- Change EMA, CSEL and row select early in CLK low (the benches change them 1 ns after CLK falls).
+  The mux follows CSEL while CLK is low and holds it while CLK is high, so its inputs settle during
+  the precharge; MODE is registered on CLK fall.
 - After a switch from low power to fast mode, reads are correct at once (slice) and reach fast-mode
   speed once the well has settled: 45.1 ns (ss, 105 C) at most, so 5 cycles of 10 ns.
 - EMA = 1 adds about 40 % to the sense-enable delay; at EMA 1 in low power the rule
   t_WLT + 1.4 td + 1.8 ns must fit in CLK high (hs_sedelay's comments).
-- RST_N low holds the well tied to VDD (FBB_EN = 0) and clears the CSEL and MODE registers.
+- RST_N low holds the well tied to VDD (FBB_EN = 0) and clears the CSEL latch and the MODE
+  register. Hold RST_N low while VDD ramps and release it once the supply has settled.
 
 ## Not characterised yet
 

@@ -1,8 +1,9 @@
 # Review table
 
-Each finding of the plan's design review (doc/design_review.rst keeps the failing cases and the
-fixes), with the bench, run or test that shows it, its figure and its status. Every figure here is
-from the schematic: no block is drawn yet, so nothing is extracted.
+Each finding of the plan's design reviews (doc/design_review.rst keeps the failing cases and the
+fixes), with the bench, run or test that shows it, its figure and its status. The DR and R2 rows
+are the first cut's record, from the schematic (CI af09c05), before the column was drawn; the R3
+rows and the run times at the end are from the drawn column, extracted (CI 5384d62).
 
 Runs named below:
 - **CI af09c05**: `.ci/run` on a clean clone of commit af09c05, 2026-12-25, which ran
@@ -10,6 +11,16 @@ Runs named below:
   figures from its spec/table.md, spec/values.csv and each run's log.
 - **drive af09c05**: `signoff sim signoff/habsense.toml drive --corner tt,ss,ff,sf,fs`, same sources (the
   drive bench is judged by no row, so `signoff run` does not run it).
+- **CI 5384d62**: `.ci/run` on a clean clone of commit 5384d62, 2026-12-25: `signoff run` whole on
+  signoff/habsense.toml (hs_column extracted) and signoff/hs_column.toml (DRC, LVS, extraction,
+  column bench, faults); figures from its spec/table.md, spec/values.csv and each run's log.
+- **crossings 31bcb6d**: `make crossings` (scripts/crossings.py) on commit 31bcb6d, the same design
+  as 5384d62; its table is doc/crossings.md.
+- **sed-fs de35967**: `signoff sim signoff/habsense.toml sedelay --corner fs --samples 50` on
+  commit de35967 (mismatch in the delay line and the cells together, as the tt row).
+- **no-reset e1c754e**: `signoff sim signoff/habsense.toml wellbias --corner C --samples 0 --at
+  powerup_reset=0`, C = tt, ss, ff, sf, fs, on commit e1c754e (the same generator; the column then
+  had the 1/0.3 mux PMOS and 3/0.35 latch pair).
 
 | id | finding (short) | shown by | figure | run | status |
 |---|---|---|---|---|---|
@@ -38,6 +49,34 @@ doc/design_review.rst keeps its three cases (R2-1 to R2-3) with their fixes:
 | R2-2, WL rises again when SAE falls | the slice's row driver is WL = row select AND CLK AND NOT SAE; row select and WLT fall early in CLK low (README, port table) | slice errors 0; wl_off_ns above | CI af09c05 | met |
 | R2-3, nothing checked that the well reaches VDD and the generator turns off | wellbias settles power-up and low power to VDD; rows well_low_power_current (10 nA) and well_startup_target (the plan's 50 ns) | lp_current_na at most 0.029 nA (sf, 105 C); settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | met |
 
+## The review of the first cut (R3)
+
+doc/design_review.rst keeps its ten cases with their fixes:
+
+| case | shown by | figure | run | status |
+|---|---|---|---|---|
+| R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes | CI 5384d62 | met; the curve is the datasheet's delay-against-differential plot |
+| R3-2, a 100 mV supply step moved the forward bias out of its band | well decap in the SA's well with its gate on VDD (hs_column XDECAP) and the 0.4 pF VNW-VDD coupling; the wellbias bench steps VDD by 100 mV with 1 ns edges inside fbb_peak_v, and row well_forward_bias_low holds the lowest value to 0.25 V | highest 0.374 V (ff, 105 C); lowest 0.268 V (ss, -40 C) | CI 5384d62 | met |
+| R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI 5384d62; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
+| R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | at fs: 85.5 mV, mean less three sigma 71.8 mV over 50 samples (not a row: the 3-sigma row is at tt) | sed-fs de35967 | met; thin at the 3-sigma edge at fs |
+| R3-5, the plan lagged the first cut | plan revised; datasheet plot of delay against differential in both modes | - | - | done |
+| R3-6, SAE = DLY AND CLK is a clock gate to static timing | - | - | - | not built yet: comes with the control logic's flow (signoff/pending) |
+| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.8 fJ, extracted (869.1 fJ at the first extraction) | CI 5384d62 | met, 7 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ |
+| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical | faults 2 of 2 (habsense), 1 of 1 (hs_column) | CI 5384d62 | met for these three; the model's fault is not built yet (signoff/pending) |
+| R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI 5384d62 | done |
+| R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI 5384d62 | met (8 mV); the 5 mV stretch is missed |
+
+Also asked by the issue that drew the column:
+- hs_column passes DRC (KLayout and Magic), LVS and extraction: 5.00 x 40.63 um (CI 5384d62).
+- column_correct_read: signoff judges a row of kind analog only when every cell its bench loads is
+  drawn. The generator and the output latch are now drawn too (layout/hs_wellbias.tcl,
+  layout/hs_outlatch.tcl; DRC and LVS pass), and the column bench writes the other rows' access
+  devices as kit devices instead of loading hs_rows240.
+- Crossings: doc/crossings.md (crossings 31bcb6d), 76 of 78 met; the two misses are the slice's
+  first read after a mux switch at sf, 105 C (F-7).
+- Forward bias under mismatch: row well_forward_bias_mismatch, 0.310 to 0.332 V over 50 samples at
+  tt (CI 5384d62).
+
 ## Findings from the runs
 
 Found by simulation after the review; the plan itself (its architecture and budgets) is not the
@@ -50,6 +89,9 @@ project's to change, so each stands here with what it needs.
 | F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split by hand (doc/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
 | F-4, the well settled in 84.5 ns at sf, -40 C, over the plan's 50 ns; the power-up figure had counted the bench's 50 ns supply ramp | wellbias (doc/notes/well-settle-slow.md, well-powerup-settle-measure.md) | settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | fixed; row well_startup_target holds the 50 ns |
 | F-5, the plan's forward-bias slope and spread targets are missed while the limit holds | wellbias at -40, 27, 105 C | +0.18 mV/K at tt; ff 28 mV over tt at 27 C | CI af09c05 | open against the plan's targets only (DR-11) |
+| F-6, the drawn column's wiring pushed the energy per read over the limit (869 fJ) | energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.8 fJ after three changes | CI 5384d62 | fixed |
+| F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run by hand, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; the slice's least differential is now 102.0 mV at ff (see R3 above for the final run) |
+| F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI 5384d62 | noted: the lumped rows stand for the array, the column's load comes on top, which makes the reads harder, not easier |
 
 ## What kind "models" does not check
 
@@ -90,3 +132,17 @@ and wellbias commands), from CI af09c05 unless named:
 | drive (drive af09c05) | 5 corners | 1.3 s for all five | - |
 
 CI wall time (the whole of `.ci/run`, installs and pytest included): 7 min on 8 cores.
+
+With the column extracted (CI 5384d62, ngspice's "Total elapsed time" of each run):
+
+| bench | time a run |
+|---|---|
+| slice | 285 to 332 s a corner |
+| energy | 129 s |
+| sense_fast | 8 to 20 s |
+| sedelay | 5 to 11 s |
+| regen | 4.0 to 4.5 s |
+| wellbias, offset, sense_lp, column | not read off |
+
+The spec check of signoff/habsense.toml took 951 s and its faults 198 s; CI's wall time was 19 min on
+8 cores, inside its 30 minutes.

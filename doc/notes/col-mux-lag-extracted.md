@@ -28,7 +28,7 @@ slice`). A stronger mux PMOS pulls the inputs back after the tail's kickback, wh
 latch pair's share of the offset (as 2/0.15 had done on the schematic); the 4 um latch pair buys it
 back for 17 fJ a read. The kept design's worst sense delay is 0.99 ns (ss, 105 C, limit 1.2 ns).
 
-Still open: the first read after a mux switch. In the slice, read 5 (row 1, pair 0, the weak cell,
+The first read after a mux switch. In the slice, read 5 (row 1, pair 0, the weak cell,
 right after reads of pair 1) sees 62.8 mV at SAE at sf_hot and 69.2 mV at ff (CI of 5384d62), under
 the 70 mV of slice_differential, and counts as an error although DOUT is right; the same cell read
 without a switch sees 87 mV (sf_hot) and 103 mV (ff). It looked like a low-power-mode shortfall,
@@ -39,5 +39,11 @@ VNW at 1.62 V: the mode plays no part. The bitlines are 125.7 mV apart at SAE in
 SA inputs after CLK rises. Cause: CSEL is registered on CLK rise, so S0, S0_N, S1 and S1_N switch
 together with WL; the select edges couple through the mux devices' gate capacitance into INP and
 INN (about 25 fF each), which must then recover through the mux PMOS while the cell discharges.
-Planned fix, with the control logic's RTL: let the mux follow CSEL in CLK low (a latch open while
-CLK is low), so that the inputs settle during the precharge. Listed in signoff/pending.
+Fix: hs_ctrl takes CSEL in a latch open while CLK is low (sky130_fd_sc_hd__dlrtn_1) instead of
+a flip-flop on CLK rise, so the selects switch when CSEL changes, early in CLK low, and INP and INN
+settle with the precharge before WL rises. The slice's least differential is now 102.0 mV at ff
+(was 69.2), 83.8 mV at fs (77.6) and 110.2 mV at tt (92.3), no errors
+(`signoff sim signoff/habsense.toml slice --corner C --samples 0`, C = ff, fs, tt, on de35967), and
+the crossing sf_hot reads with no error (`python3 scripts/crossings.py --bench slice --corner
+sf_hot`). The delay line's bench, whose read also follows a mux switch, gives 85.5 mV at fs (was
+82.7). CSEL must now change early in CLK low, as the port table says.
