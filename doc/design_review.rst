@@ -195,7 +195,8 @@ R3-10 came from a second reading of the revised plan against the parts that foll
        tied wholly to TAIL, loaded the node that every read charges and discharges. The dummies
        are now off, gate and outer strip on VSS, and the input fingers are 3/0.15 instead of
        4/0.15: 775 fJ extracted. A stronger mux PMOS (1.5/0.3) and NMOS latch pair (4/0.35),
-       which keep the differential at the SA at the hot slow-PMOS corner, bring it to 793 fJ.
+       which keep the differential at the SA at the hot slow-PMOS corner, bring it to 792 fJ (CI of
+       ec6a487).
      - row energy_per_read, extracted
    * - R3-8
      - A model fault that refits with the model fails no row, and a schematic patch no longer

@@ -93,7 +93,7 @@ def main():
     print(f"layout_png: reading {args.gds}")
     layout, top = read(args.gds)
     size = top.dbbox()
-    title = f"{args.title}: {size.width():.2f} x {size.height():.2f} um, array side on the left"
+    title = f"{args.title}: shapes span {size.width():.2f} x {size.height():.2f} um, array side on the left"
     annotate(layout, top, title, scale=1.0)
     width, height = render(layout, top, args.png, args.width)
     print(f"layout_png: wrote {args.png}, {width} x {height} pixels")

@@ -50,6 +50,18 @@ def read_values(spec):
     return rows, netlists
 
 
+def column_netlist(spec, stated):
+    """How the sense column was simulated: signoff's values.csv states one word for a whole
+    configuration of kind models, so the run's own copy of hs_column's netlist (SPEC/../netlists)
+    tells whether the column was its Magic extraction; without that copy the stated word stands."""
+    path = os.path.join(spec, "..", "netlists", "hs_column.spice")
+    if not os.path.exists(path):
+        return stated
+    with open(path) as handle:
+        first = handle.readline()
+    return "column extracted" if "extracted" in first else stated
+
+
 def need(rows, name):
     if name not in rows:
         raise PlotError(f"values.csv has no row {name}")
@@ -171,13 +183,15 @@ def main(argv=None):
         curves = [((corner, temp), regen_delays(args.spec, corner, temp)) for corner, temp in CURVES]
         os.makedirs(args.out, exist_ok=True)
         print(f"plots: {args.spec} to {args.out}")
-        plot_regen(curves, args.label, netlists.get("regen_near_trip", "netlist not stated"),
+        plot_regen(curves, args.label,
+                   column_netlist(args.spec, netlists.get("regen_near_trip", "netlist not stated")),
                    os.path.join(args.out, "delay_differential.png"))
-        plot_delay(rows, args.label, netlists["sense_delay_fast"],
+        plot_delay(rows, args.label, column_netlist(args.spec, netlists["sense_delay_fast"]),
                    os.path.join(args.out, "sense_delay.png"))
         plot_bias(rows, args.label, netlists["well_forward_bias"],
                   os.path.join(args.out, "forward_bias.png"))
-        plot_offset(trips, args.label, netlists.get("offset_sigma", "netlist not stated"),
+        plot_offset(trips, args.label,
+                    column_netlist(args.spec, netlists.get("offset_sigma", "netlist not stated")),
                     os.path.join(args.out, "offset.png"))
     except (PlotError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -68,3 +68,14 @@ def test_missing_values_fails(tmp_path):
 def test_missing_near_trip_delay_fails(tmp_path):
     spec = make_run(tmp_path, drop_regen=("lp", 5))
     assert plots.main([str(spec), "--out", str(tmp_path / "img")]) == 1
+
+
+def test_column_named_extracted_only_from_its_netlist(tmp_path):
+    spec = make_run(tmp_path)
+    assert plots.column_netlist(str(spec), "schematic") == "schematic"
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "hs_column.spice").write_text("* hs_column\n.subckt hs_column A\n.ends\n")
+    assert plots.column_netlist(str(spec), "schematic") == "schematic"
+    (netlists / "hs_column.spice").write_text("* hs_column, extracted by Magic\n.subckt hs_column A\n.ends\n")
+    assert plots.column_netlist(str(spec), "schematic") == "column extracted"

@@ -30,43 +30,42 @@ well-bias generator, a sense-enable delay line and the control logic among its e
 ## Results
 
 The sense column (precharges, mux, SA and well decap) is drawn (layout/hs_column.tcl) and every
-row that names it simulates its Magic extraction; the rest of the slice (generator, delay line,
-control, output latches) is the schematic with junction areas and estimated wire loads outside the
-drawn columns. Each figure names its netlist and the run that made it.
+row that names it simulates its Magic extraction. The well-bias generator and the output latch are
+drawn too (layout/hs_wellbias.tcl, layout/hs_outlatch.tcl) and run extracted in the column bench;
+in the read path's benches they, the delay line and the control stay schematic, as the
+specification's well rows ask, with estimated wire loads outside the drawn columns. Each figure
+names its netlist and the run that made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 5384d62 |
-| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 5384d62 |
-| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 5384d62 |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 5384d62 |
-| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 5384d62 |
-| energy per read and column | 792.8 fJ | tt | 800 fJ | column extracted | CI 5384d62 |
-| read access | 1.711 ns | ss | 4.5 ns | column extracted | CI 5384d62 |
-| least differential at SAE, slice | 69.2 mV, **unmet** | ff | 70 mV | column extracted | CI 5384d62 |
-| slice: wrong or unresolved bits | 1 at ff, **unmet** (the read above, counted as an error; DOUT right) | ff | 0 | column extracted | CI 5384d62 |
-| differential at SAE, delay-line bench | 82.7 mV; 86.9 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 5384d62 |
-| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 5384d62 |
-| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 5384d62 |
-| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 5384d62 |
-| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 5384d62 |
-| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 5384d62 |
-| hs_column DRC, LVS, extraction | pass, 5.00 x 40.63 um | - | - | layout | CI 5384d62 |
+| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI ec6a487 |
+| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI ec6a487 |
+| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI ec6a487 |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI ec6a487 |
+| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI ec6a487 |
+| energy per read and column | 792.2 fJ | tt | 800 fJ | column extracted | CI ec6a487 |
+| read access | 1.710 ns | ss | 4.5 ns | column extracted | CI ec6a487 |
+| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI ec6a487 |
+| least differential at SAE, slice | 83.8 mV | fs | 70 mV | column extracted | CI ec6a487 |
+| differential at SAE, delay-line bench | 85.5 mV (fs); 99.1 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI ec6a487 |
+| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI ec6a487 |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI ec6a487 |
+| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI ec6a487 |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI ec6a487 |
+| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI ec6a487 |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI ec6a487 |
+| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI ec6a487 |
 
-CI 5384d62 is `.ci/run` on a clean clone of commit 5384d62 (2026-12-25), which ran `signoff run` whole
-on signoff/habsense.toml and signoff/hs_column.toml; the later commits change only the pending list
-and documents. Its verdict was SIGNOFF FAIL on two rows that were not yet in signoff/pending (the
-slice at ff, above) and on column_correct_read, which signoff judges with the column bench's
-undrawn load cells; all three are now listed there with their reasons. Every crossing corner (ss at
-105 C, fs at -40 C, sf at 105 C, ff at -40 C and 1.98 V, passives against devices) is in
-doc/crossings.md: 76 of 78 results met, the miss being the same first read after a mux switch at
-sf, 105 C. The datasheet (doc/datasheet.md) gives typical values and plots; doc/review.md answers
-the design reviews case by case.
+CI ec6a487 is `.ci/run` on a clean clone of commit ec6a487 (2026-12-25), which ran `signoff run`
+whole on signoff/habsense.toml (verdict SIGNOFF OPEN: what failed is all in signoff/pending) and
+signoff/hs_column.toml (SIGNOFF PASS), in 17 minutes. Later commits change only documents and the
+two plot scripts (with a test). The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C, ff at
+-40 C and 1.98 V, and the generator's resistors against its devices) are in doc/crossings.md: 78
+of 78 results met. The datasheet (doc/datasheet.md) gives typical values and plots; doc/review.md
+answers the design reviews case by case.
 
-What is open stands in signoff/pending: the rows of the parts not built yet (model, logic, flow)
-with their planned faults, the slice's first read after a mux switch at ff and at the crossing sf
-at 105 C (traced to the mux selects switching at CLK rise; the fix comes with the control logic),
-and column_correct_read until the column bench's load cells are drawn.
+What is open stands in signoff/pending: the rows of the parts not built yet (the real-number model,
+the control logic's RTL, reset test and flow) with their two planned faults.
 
 ## Using the slice
 
@@ -117,6 +116,6 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 | benches/ | ngspice decks; slice.sp and energy.sp are generated by scripts/make_benches.py, regen.sp by scripts/make_regen.py |
 | scripts/ | the offset bisection, the bench generators, the slice report, the crossing-corner runner and the datasheet and layout plots |
 | signoff/ | the sign-off configurations (habsense.toml for the read path, hs_column.toml for the drawn column), the specification's locked limits and the pending list |
-| layout/ | hs_column.tcl, the Magic script that draws the sense column from the kit's device generators (`make layout`; no GDS is committed) |
+| layout/ | Magic scripts that draw the sense column (hs_column.tcl), the well-bias generator (hs_wellbias.tcl) and the output latch (hs_outlatch.tcl) from the kit's device generators (`make layout`; no GDS is committed) |
 | tests/ | Python tests of the scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | the datasheet with its plots (doc/img/), the design review (design_review.rst), the review table (review.md), the crossing-corner table (crossings.md) and notes on design failures (doc/notes/) |

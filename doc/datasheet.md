@@ -6,10 +6,13 @@ cross-coupled PMOS pair sits in its own n-well (VNW), and a set-reset output lat
 eight: a well-bias generator that forward-biases VNW in fast mode, a current-starved sense-enable
 delay line with two settings (EMA), and the control logic.
 
-**Status of these figures.** All are from the schematic (kit devices with junction areas, estimated
-wire loads in hs_slice); no block is drawn, so none is extracted, and the specification judges the
-sense rows, the offset and the energy on the extracted core. Each table names its run: **CI af09c05** is
-`signoff run signoff/habsense.toml` in `.ci/run` on a clean clone of commit af09c05, 2026-12-25.
+**Status of these figures.** The sense column (precharges, mux, SA and its well decap) is drawn
+and every sense, offset, energy and slice figure simulates its Magic extraction ("column
+extracted"); the well-bias generator, the delay line, the control logic and the output latches are
+simulated from their schematics there, as the specification's well rows ask, with estimated wire
+loads outside the drawn columns. Each table names its run: **CI ec6a487** is `.ci/run` on a clean
+clone of commit ec6a487, 2026-12-25 (`signoff run` on signoff/habsense.toml and
+signoff/hs_column.toml).
 
 ## Operating conditions
 
@@ -23,36 +26,43 @@ sense rows, the offset and the energy on the extracted core. Each table names it
 Corners run: tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 105 C, low R and C),
 sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 105 C at each corner.
 
-## Characteristics (CI af09c05)
+## Characteristics (CI ec6a487)
 
-| figure | condition | min | typ (tt) | max | limit | row |
-|---|---|---|---|---|---|---|
-| sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners and both temperature ends | 0.305 ns | 0.433 ns | 0.647 ns | 1.2 ns | sense_delay_fast |
-| sense delay, low-power mode | as above | 0.307 ns | 0.435 ns | 0.651 ns | 1.6 ns | sense_delay_lp |
-| offset, untrimmed, fast mode | 50 mismatch samples, tt | | mean -0.34 mV, sigma 4.44 mV | | sigma 8 mV (stretch 5) | offset_sigma |
-| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.787 ns | 0.997 ns | 1.488 ns | 4.5 ns | read_access |
-| differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 87.9 mV | 111.1 mV | | 70 mV | slice_differential |
-| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 750.1 fJ | | 800 fJ | energy_per_read |
-| forward bias VDD - VNW, fast mode | eight wells, -40 / 27 / 105 C | 0.284 V | 0.321 V | 0.358 V | 0.25 to 0.40 V | well_forward_bias |
-| highest forward bias | power-up, switches, eight columns firing | | | 0.370 V (ff, 105 C) | 0.40 V | well_forward_bias_peak |
-| well settling, 10 mV | power-up (from the end of the supply ramp), both mode switches | | 24.1 ns | 45.1 ns (ss, 105 C) | 100 ns (target 50 ns) | well_startup, well_startup_target |
-| follower overshoot after a 2 uA load step | eight wells | | | 0.18 % | 10 % | well_buffer_stability |
-| generator supply current, fast mode | tt, 27 C | | 19.5 uA | | plan: 20 uA | - |
-| generator supply current, low power | settled | | | 0.029 nA (sf, 105 C) | 10 nA | well_low_power_current |
-| bitline capacitance, measured | slice and sense benches | 245.0 fF | | 260.3 fF | 250 fF +- 5 % (plan) | - |
+| figure | condition | min | typ (tt) | max | limit | netlist | row |
+|---|---|---|---|---|---|---|---|
+| sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners at -40 and 105 C | 0.451 ns | 0.599 / 0.706 ns (-40 / 105 C) | 0.990 ns (ss, 105 C) | 1.2 ns | column extracted | sense_delay_fast |
+| sense delay, low-power mode | as above | 0.452 ns | 0.600 / 0.708 ns | 0.993 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
+| offset, untrimmed, fast mode | 50 mismatch samples, tt | -22.2 mV | mean -0.91 mV, sigma 7.12 mV | +14.7 mV | sigma 8 mV (stretch 5, missed) | column extracted | offset_sigma |
+| read at 1 mV | both modes, all corners at -40 and 105 C | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
+| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.947 ns (ff) | 1.183 ns | 1.710 ns (ss) | 4.5 ns | column extracted | read_access |
+| differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 83.8 mV (fs) | 110.2 mV | | 70 mV | column extracted | slice_differential |
+| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 792.2 fJ | | 800 fJ | column extracted | energy_per_read |
+| forward bias VDD - VNW, fast mode | eight wells, -40 / 27 / 105 C | 0.284 V (ss, -40 C) | 0.303 / 0.320 / 0.332 V | 0.359 V (ff, 105 C) | 0.25 to 0.40 V | schematic | well_forward_bias |
+| highest forward bias | power-up with reset, switches, eight columns firing, 100 mV supply steps | | | 0.374 V (ff, 105 C) | 0.40 V | schematic | well_forward_bias_peak |
+| lowest forward bias once settled | reads, 2 uA load step, 100 mV supply steps with 1 ns edges | 0.268 V (ss, -40 C) | | | 0.25 V | schematic | well_forward_bias_low |
+| well settling, 10 mV | power-up (from the end of a 10 ns ramp), both mode switches | | 20.1 ns | 39.9 ns (sf, -40 C) | 100 ns (target 50 ns) | schematic | well_startup, well_startup_target |
+| follower overshoot after a 2 uA load step | eight wells | | | 0.20 % (sf, -40 C) | 10 % | schematic | well_buffer_stability |
+| generator supply current, low power | settled | | | 0.030 nA (sf, 105 C) | 10 nA | schematic | well_low_power_current |
+| bitline capacitance, measured | every bench, drawn column included | 239.9 fF | | 276.8 fF | 250 fF for the array (the column's own wiring comes on top) | column extracted | - |
+| area | drawn blocks | | hs_column 213.15 um2 (5.00 um wide, two cell pitches); hs_wellbias 2247.4 um2 (one a slice); hs_outlatch 35.8 um2 | | | layout | - |
 
-Fast mode is hardly faster than low power in this design: 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %). See doc/notes/sa-fbb-benefit.md.
+Fast mode is hardly faster than low power in this design: 0.599 against 0.600 ns at tt, -40 C and
+0.990 against 0.993 ns at ss, 105 C. See doc/notes/sa-fbb-benefit.md.
 
 ## Plots
 
-Made by `python3 scripts/plots.py SPEC --label "CI af09c05"` on that run's spec folder (`make plots`
-does the same for the last run in build/):
+Made by `python3 scripts/plots.py SPEC --label "CI ec6a487"` on that run's spec folder (`make plots`
+does the same for the last run in build/); the layout plot by `make layout-png`:
+
+![Sense delay against differential](img/delay_differential.png)
 
 ![Sense delay per corner](img/sense_delay.png)
 
 ![Forward bias against temperature](img/forward_bias.png)
 
 ![Offset trip points](img/offset.png)
+
+![The sense column's layout](img/layout.png)
 
 ## Timing rules for the user
 
@@ -63,7 +73,8 @@ does the same for the last run in build/):
   The mux follows CSEL while CLK is low and holds it while CLK is high, so its inputs settle during
   the precharge; MODE is registered on CLK fall.
 - After a switch from low power to fast mode, reads are correct at once (slice) and reach fast-mode
-  speed once the well has settled: 45.1 ns (ss, 105 C) at most, so 5 cycles of 10 ns.
+  speed once the well has settled: at most 39.9 ns (sf, -40 C, the worst of power-up and both
+  switches), so 4 cycles of 10 ns.
 - EMA = 1 adds about 40 % to the sense-enable delay; at EMA 1 in low power the rule
   t_WLT + 1.4 td + 1.8 ns must fit in CLK high (hs_sedelay's comments).
 - RST_N low holds the well tied to VDD (FBB_EN = 0) and clears the CSEL latch and the MODE
@@ -71,6 +82,6 @@ does the same for the last run in build/):
 
 ## Not characterised yet
 
-Extracted figures (no layout); the real-number model and its agreement; the control logic's RTL,
-reset test and flow; mismatch at corners other than tt; the corner crossings ss/105, fs/-40,
-sf/105 and ff/-40/1.98; noise. signoff/pending lists each.
+The real-number model and its agreement with the transistors; the control logic's RTL, reset test
+and flow; mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less
+three sigma 71.8 mV, doc/review.md R3-4); noise. signoff/pending lists what is still open.

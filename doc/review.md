@@ -3,7 +3,7 @@
 Each finding of the plan's design reviews (doc/design_review.rst keeps the failing cases and the
 fixes), with the bench, run or test that shows it, its figure and its status. The DR and R2 rows
 are the first cut's record, from the schematic (CI af09c05), before the column was drawn; the R3
-rows and the run times at the end are from the drawn column, extracted (CI 5384d62).
+rows, the later findings and the run times at the end are from the drawn column, extracted.
 
 Runs named below:
 - **CI af09c05**: `.ci/run` on a clean clone of commit af09c05, 2026-12-25, which ran
@@ -14,8 +14,12 @@ Runs named below:
 - **CI 5384d62**: `.ci/run` on a clean clone of commit 5384d62, 2026-12-25: `signoff run` whole on
   signoff/habsense.toml (hs_column extracted) and signoff/hs_column.toml (DRC, LVS, extraction,
   column bench, faults); figures from its spec/table.md, spec/values.csv and each run's log.
-- **crossings 31bcb6d**: `make crossings` (scripts/crossings.py) on commit 31bcb6d, the same design
-  as 5384d62; its table is doc/crossings.md.
+- **CI ec6a487**: the same on commit ec6a487, the final design of the drawn column (CSEL latch,
+  generator and output latch drawn); signoff/habsense.toml SIGNOFF OPEN (only pending items),
+  signoff/hs_column.toml SIGNOFF PASS.
+- **crossings 31bcb6d**, **crossings de35967**: `make crossings` (scripts/crossings.py) on those
+  commits; the second is doc/crossings.md. It ran with the drawings of the generator and the output
+  latch, the column bench and hs_column.toml still uncommitted, which none of its benches read.
 - **sed-fs de35967**: `signoff sim signoff/habsense.toml sedelay --corner fs --samples 50` on
   commit de35967 (mismatch in the delay line and the cells together, as the tt row).
 - **no-reset e1c754e**: `signoff sim signoff/habsense.toml wellbias --corner C --samples 0 --at
@@ -55,27 +59,28 @@ doc/design_review.rst keeps its ten cases with their fixes:
 
 | case | shown by | figure | run | status |
 |---|---|---|---|---|
-| R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes | CI 5384d62 | met; the curve is the datasheet's delay-against-differential plot |
-| R3-2, a 100 mV supply step moved the forward bias out of its band | well decap in the SA's well with its gate on VDD (hs_column XDECAP) and the 0.4 pF VNW-VDD coupling; the wellbias bench steps VDD by 100 mV with 1 ns edges inside fbb_peak_v, and row well_forward_bias_low holds the lowest value to 0.25 V | highest 0.374 V (ff, 105 C); lowest 0.268 V (ss, -40 C) | CI 5384d62 | met |
-| R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI 5384d62; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
-| R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | at fs: 85.5 mV, mean less three sigma 71.8 mV over 50 samples (not a row: the 3-sigma row is at tt) | sed-fs de35967 | met; thin at the 3-sigma edge at fs |
+| R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes | CI ec6a487 | met; the curve is the datasheet's delay-against-differential plot |
+| R3-2, a 100 mV supply step moved the forward bias out of its band | well decap in the SA's well with its gate on VDD (hs_column XDECAP) and the 0.4 pF VNW-VDD coupling; the wellbias bench steps VDD by 100 mV with 1 ns edges inside fbb_peak_v, and row well_forward_bias_low holds the lowest value to 0.25 V | highest 0.374 V (ff, 105 C); lowest 0.268 V (ss, -40 C) | CI ec6a487 | met |
+| R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI ec6a487; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
+| R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.5 mV worst (fs); mean less three sigma 99.1 mV over 50 samples at tt; at fs, 71.8 mV (not a row) | CI ec6a487; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
 | R3-5, the plan lagged the first cut | plan revised; datasheet plot of delay against differential in both modes | - | - | done |
 | R3-6, SAE = DLY AND CLK is a clock gate to static timing | - | - | - | not built yet: comes with the control logic's flow (signoff/pending) |
-| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.8 fJ, extracted (869.1 fJ at the first extraction) | CI 5384d62 | met, 7 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ |
-| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical | faults 2 of 2 (habsense), 1 of 1 (hs_column) | CI 5384d62 | met for these three; the model's fault is not built yet (signoff/pending) |
-| R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI 5384d62 | done |
-| R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI 5384d62 | met (8 mV); the 5 mV stretch is missed |
+| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ, extracted (869.1 fJ at the first extraction) | CI ec6a487 | met, 7 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ |
+| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical | faults 2 of 2 (habsense), 1 of 1 (hs_column) | CI ec6a487 | met for these three; the model's fault is not built yet (signoff/pending) |
+| R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI ec6a487 | done |
+| R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
 
 Also asked by the issue that drew the column:
-- hs_column passes DRC (KLayout and Magic), LVS and extraction: 5.00 x 40.63 um (CI 5384d62).
+- hs_column passes DRC (KLayout and Magic), LVS and extraction: 5.00 x 42.63 um, 213.15 um2
+  (CI ec6a487); the generator (2247.4 um2) and the output latch (35.8 um2) pass too.
 - column_correct_read: signoff judges a row of kind analog only when every cell its bench loads is
   drawn. The generator and the output latch are now drawn too (layout/hs_wellbias.tcl,
   layout/hs_outlatch.tcl; DRC and LVS pass), and the column bench writes the other rows' access
   devices as kit devices instead of loading hs_rows240.
-- Crossings: doc/crossings.md (crossings 31bcb6d), 76 of 78 met; the two misses are the slice's
-  first read after a mux switch at sf, 105 C (F-7).
+- Crossings: doc/crossings.md (crossings de35967), 78 of 78 met. An earlier table (crossings
+  31bcb6d) had missed the slice's first read after a mux switch at sf, 105 C (F-7), since fixed.
 - Forward bias under mismatch: row well_forward_bias_mismatch, 0.310 to 0.332 V over 50 samples at
-  tt (CI 5384d62).
+  tt (CI ec6a487).
 
 ## Findings from the runs
 
@@ -89,25 +94,26 @@ project's to change, so each stands here with what it needs.
 | F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split by hand (doc/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
 | F-4, the well settled in 84.5 ns at sf, -40 C, over the plan's 50 ns; the power-up figure had counted the bench's 50 ns supply ramp | wellbias (doc/notes/well-settle-slow.md, well-powerup-settle-measure.md) | settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | fixed; row well_startup_target holds the 50 ns |
 | F-5, the plan's forward-bias slope and spread targets are missed while the limit holds | wellbias at -40, 27, 105 C | +0.18 mV/K at tt; ff 28 mV over tt at 27 C | CI af09c05 | open against the plan's targets only (DR-11) |
-| F-6, the drawn column's wiring pushed the energy per read over the limit (869 fJ) | energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.8 fJ after three changes | CI 5384d62 | fixed |
-| F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run by hand, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; the slice's least differential is now 102.0 mV at ff (see R3 above for the final run) |
-| F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI 5384d62 | noted: the lumped rows stand for the array, the column's load comes on top, which makes the reads harder, not easier |
+| F-6, the drawn column's wiring pushed the energy per read over the limit (869 fJ) | energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ after three changes | CI ec6a487 | fixed |
+| F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run by hand, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; slice least differential 102.0 mV at ff, 83.8 mV at fs, no errors (CI ec6a487) |
+| F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI ec6a487 | noted: the lumped rows stand for the array, the column's load comes on top, which makes the reads harder, not easier |
 
 ## What kind "models" does not check
 
 signoff's kind "models" judges each row's figure as printed. It does not check the three things
 below, so they are shown here.
 
-- **Every corner ran.** spec/values.csv of CI af09c05 holds 266 figures: tt 137, ss 32, ff 33, sf 31, fs 33. Every row
+- **Every corner ran.** spec/values.csv of CI ec6a487 holds 408 figures: tt 243, ss 41, ff 41, sf 41, fs 42. Every row
   with a bench ran at all five corners (sense and well rows also at their temperatures), except
   energy_per_read, function_typical (tt by the specification) and the mismatch rows (50 samples at tt).
+  The crossing corners ran outside CI (doc/crossings.md).
   The six rows of later parts (model, logic, flow) did not run: their benches do not exist yet, and
   they stand in signoff/pending.
 - **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
-  .ends, .param and .include lines gives 9 C lines and 112 X lines; the X lines name only the project's own blocks and
+  .ends, .param and .include lines gives 9 C lines and 123 X lines; the X lines name only the project's own blocks and
   sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and sky130_fd_sc_hd cells
-  (and2_1, and2_2, buf_2, buf_8, dfrtn_1, dfrtp_1, inv_2). The C lines are the nine estimated wire loads
-  in hs_slice, marked as such. No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit af09c05.
+  (and2_1, and2_2, buf_2, buf_8, dfrtn_1, dlrtn_1, inv_2). The C lines are the nine estimated wire loads
+  in hs_slice, marked as such. No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit ec6a487.
 - **Each script's figure comes from a simulation.** scripts/offset.py runs ngspice in pipe mode on
   $SIGNOFF_HEADER and $SIGNOFF_NETLIST, keeps one mismatch draw through the search (alterparam and
   reset), and logs every decision with OUTP and OUTN in command.log (each of the 50 CI samples has its
@@ -133,16 +139,18 @@ and wellbias commands), from CI af09c05 unless named:
 
 CI wall time (the whole of `.ci/run`, installs and pytest included): 7 min on 8 cores.
 
-With the column extracted (CI 5384d62, ngspice's "Total elapsed time" of each run):
+With the column extracted (CI ec6a487, ngspice's "Total elapsed time" of each run):
 
 | bench | time a run |
 |---|---|
-| slice | 285 to 332 s a corner |
-| energy | 129 s |
-| sense_fast | 8 to 20 s |
-| sedelay | 5 to 11 s |
-| regen | 4.0 to 4.5 s |
-| wellbias, offset, sense_lp, column | not read off |
+| slice | 246 to 278 s a corner |
+| energy | 106 s |
+| sense_fast | 8.4 to 17.8 s |
+| sense_lp | 8.1 to 22.3 s |
+| sedelay | 5.0 to 9.3 s |
+| regen | 3.8 to 4.3 s |
+| column (hs_column.toml) | 8.9 to 9.3 s |
+| wellbias, offset | not read off (their logs print no elapsed time) |
 
-The spec check of signoff/habsense.toml took 951 s and its faults 198 s; CI's wall time was 19 min on
-8 cores, inside its 30 minutes.
+The spec check of signoff/habsense.toml took 840 s and its faults 198 s; signoff/hs_column.toml's
+spec check 10 s. CI's wall time was 17 min on 8 cores, inside its 30 minutes.

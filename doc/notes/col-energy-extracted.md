@@ -21,7 +21,7 @@ Cause, read from the extracted netlist of that run:
 | 0 | as drawn first | 869.1 |
 | 1 | dummies off: gate and outer strip on VSS, only the shared inner strip on TAIL; TAIL bar on the three inner strips only | 819.8 |
 | 2 | as 1, input fingers 3/0.15 instead of 4/0.15 (four a side, dummies 3/0.15) | 775.2 |
-| 3 | as 2, mux PMOS 1.5/0.3 and NMOS latch pair 4/0.35, for the differential at the SA (col-mux-lag-extracted.md) | 792.8 (kept) |
+| 3 | as 2, mux PMOS 1.5/0.3 and NMOS latch pair 4/0.35, for the differential at the SA (col-mux-lag-extracted.md) | 792.8 (kept); 792.2 with the CSEL latch in hs_ctrl (CI of ec6a487) |
 
 Runs: attempt 0 energy0, attempt 1 energyA, attempt 2 energyB, attempt 3 en (a worktree of e1c754e
 with the sizes changed), all

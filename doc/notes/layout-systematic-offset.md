@@ -56,3 +56,11 @@ From the project root, after `make layout` and `signoff run signoff/hs_column.to
   met (1 mV read right in both modes at -40 and 105 C).
 - `signoff sim signoff/hs_column.toml column --corner C --samples 0 -j 1`, C = tt, ss, ff:
   column_correct_read met.
+
+## Later
+
+The input fingers went from 4/0.15 to 3/0.15 and the dummies' gates and outer strips to VSS
+(col-energy-extracted.md); the mux PMOS to 1.5/0.3 and the NMOS latch pair to 4/0.35
+(col-mux-lag-extracted.md). The column is 213.15 um2 at 5.00 um wide. The systematic offset was not
+measured alone again; the mean trip point over the 50 mismatch samples is -0.91 mV against 7.12 mV
+of sigma (CI of ec6a487), and the 1 mV read is right at every corner.
