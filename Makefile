@@ -10,6 +10,11 @@ sim:
 	signoff sim signoff/habsense.toml slice --corner tt
 	$(PYTHON) scripts/slice_report.py build/signoff/habsense.sim.slice/spec/slice/tt/run.log
 
+# control logic in Icarus: the self-checking bench and the reset test, in build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
 # tests, then the column's layout and signoff on every configuration
 test: pytest signoff
 
@@ -26,6 +31,12 @@ signoff: layout
 RUN ?= signoff run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/habsense/spec --label "$(RUN)"
+
+# the control logic through the kit's stock OpenROAD flow (sky130hd): slacks at slow and fast,
+# routing violations; final netlist in build/flow/hs_ctrl_final.v
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 # every bench once at the crossing corners, outside CI; writes doc/crossings.md (long: start it in the background)
 .PHONY: crossings
