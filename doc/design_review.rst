@@ -184,7 +184,8 @@ R3-10 came from a second reading of the revised plan against the parts that foll
      - high
      - The flow's constraints declare the gate an exception; the slice simulates the flow's own
        netlist.
-     - not built yet: comes with the control logic's flow (signoff/pending)
+     - bench flow (flow/hs_ctrl.sdc); the slice still simulates the hand-placed ip/hs_ctrl.spice
+       (signoff/pending)
    * - R3-7
      - Energy had 50 fJ of margin, and the drawn wiring of XN, XP, the tail and the SA outputs
        would take most of it.
@@ -204,8 +205,8 @@ R3-10 came from a second reading of the revised plan against the parts that foll
      - medium
      - Circuit faults in a drawn block patch the layout script and the schematic together; the
        planted unresolved read goes in hs_slice's wiring.
-     - faults in signoff/habsense.toml and signoff/hs_column.toml; the model's fault is not built
-       yet (signoff/pending)
+     - faults in signoff/habsense.toml and signoff/hs_column.toml; the model's fault fails the
+       project row model_integration_fast, a fitted parameter held to its budget
    * - R3-9
      - The offset bench drove VNW from a source through 2 kohm, a level and a kick the product
        never has.

@@ -38,34 +38,39 @@ names its netlist and the run that made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI ec6a487 |
-| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI ec6a487 |
-| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI ec6a487 |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI ec6a487 |
-| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI ec6a487 |
-| energy per read and column | 792.2 fJ | tt | 800 fJ | column extracted | CI ec6a487 |
-| read access | 1.710 ns | ss | 4.5 ns | column extracted | CI ec6a487 |
-| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI ec6a487 |
-| least differential at SAE, slice | 83.8 mV | fs | 70 mV | column extracted | CI ec6a487 |
-| differential at SAE, delay-line bench | 85.5 mV (fs); 99.1 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI ec6a487 |
-| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI ec6a487 |
-| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI ec6a487 |
-| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI ec6a487 |
-| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI ec6a487 |
-| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI ec6a487 |
-| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI ec6a487 |
-| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI ec6a487 |
+| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 1ada7d7 |
+| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 1ada7d7 |
+| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 1ada7d7 |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 1ada7d7 |
+| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 1ada7d7 |
+| energy per read and column | 792.2 fJ | tt | 800 fJ | column extracted | CI 1ada7d7 |
+| read access | 1.710 ns | ss | 4.5 ns | column extracted | CI 1ada7d7 |
+| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 1ada7d7 |
+| least differential at SAE, slice | 83.8 mV | fs | 70 mV | column extracted | CI 1ada7d7 |
+| differential at SAE, delay-line bench | 85.5 mV (fs); 99.1 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 1ada7d7 |
+| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 1ada7d7 |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 1ada7d7 |
+| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 1ada7d7 |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 1ada7d7 |
+| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 1ada7d7 |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 1ada7d7 |
+| model against transistors, sense delay | 2.52 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 1ada7d7 |
+| model's integration time, fast mode, at 27 C and 1.8 V | 0.528 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 1ada7d7 |
+| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 1ada7d7 |
+| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.124 ns, 0.799 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist | CI 1ada7d7 |
+| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI 1ada7d7 |
 
-CI ec6a487 is `.ci/run` on a clean clone of commit ec6a487 (2026-12-25), which ran `signoff run`
-whole on signoff/habsense.toml (verdict SIGNOFF OPEN: what failed is all in signoff/pending) and
-signoff/hs_column.toml (SIGNOFF PASS), in 17 minutes. Later commits change only documents and the
-two plot scripts (with a test). The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C, ff at
--40 C and 1.98 V, and the generator's resistors against its devices) are in doc/crossings.md: 78
-of 78 results met. The datasheet (doc/datasheet.md) gives typical values and plots; doc/review.md
-answers the design reviews case by case.
+CI 1ada7d7 is `.ci/run` on a clean clone of commit 1ada7d7 (2026-12-25), which ran `signoff run`
+whole on signoff/habsense.toml and signoff/hs_column.toml: SIGNOFF PASS on both, in 28 minutes.
+Later commits change only documents. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
+ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
+doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice). The datasheet
+(doc/datasheet.md) gives typical values and plots; doc/review.md answers the design reviews case
+by case.
 
-What is open stands in signoff/pending: the rows of the parts not built yet (the real-number model,
-the control logic's RTL, reset test and flow) with their two planned faults.
+What is open stands in signoff/pending: the slice and the other benches still simulate the
+hand-placed kit cells of ip/hs_ctrl.spice, not the netlist that the flow builds from
+rtl/hs_ctrl.sv.
 
 ## Using the slice
 
@@ -97,13 +102,20 @@ a switch to fast mode is correct at once and reaches fast-mode speed once the we
 
 ## Commands
 
-You need the SKY130 kit under $PDK_ROOT, ngspice and `signoff`, the project's sign-off tool, on
+You need the SKY130 kit under $PDK_ROOT, ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) and `signoff`, the project's sign-off tool, on
 PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 - `make sim` runs the slice at the typical corner and prints the pattern written, the bits read in
   each mode and the access time.
 - `make test` runs the Python tests and `signoff run` on every configuration in signoff/.
 - `make plots` redraws the datasheet's plots from the last `signoff run` (name the run with RUN="...").
+- `make layout` draws the three drawn blocks into build/layout/; `make layout-png` redraws the
+  column's plot.
+- `make logic` runs the control logic's self-checking bench and reset test in Icarus.
+- `make flow` takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) and prints its
+  slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v.
+- `make crossings` runs each bench once at the crossing corners and rewrites doc/crossings.md.
 
 `.ci/run` installs what these need, runs `make test` and prints signoff/pending.
 
@@ -114,8 +126,11 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 | ip/ | the IP's blocks, one subcircuit a file, and the slice level ip/hs_slice.spice |
 | array/ | bench cells: own 6T bitcell, the weak cell, the lumped 240 rows, a write driver |
 | benches/ | ngspice decks; slice.sp and energy.sp are generated by scripts/make_benches.py, regen.sp by scripts/make_regen.py |
-| scripts/ | the offset bisection, the bench generators, the slice report, the crossing-corner runner and the datasheet and layout plots |
+| scripts/ | the offset bisection, the bench generators, the model fit (model_bench.py), the logic bench, the flow script, the slice report, the crossing-corner runner and the datasheet and layout plots |
+| model/ | hs_sense.sv, the real-number model of the sense column (sense delay against differential, mode, supply and temperature) |
+| rtl/ | hs_ctrl.sv, the control logic in synthesisable SystemVerilog |
+| flow/ | hs_ctrl.sdc, the control logic's constraints for the OpenROAD flow |
 | signoff/ | the sign-off configurations (habsense.toml for the read path, hs_column.toml for the drawn column), the specification's locked limits and the pending list |
 | layout/ | Magic scripts that draw the sense column (hs_column.tcl), the well-bias generator (hs_wellbias.tcl) and the output latch (hs_outlatch.tcl) from the kit's device generators (`make layout`; no GDS is committed) |
-| tests/ | Python tests of the scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | Python tests of the scripts, their inputs (tests/cases/), the logic's Icarus benches (tests/logic/) and the planted faults (tests/faults/) |
 | doc/ | the datasheet with its plots (doc/img/), the design review (design_review.rst), the review table (review.md), the crossing-corner table (crossings.md) and notes on design failures (doc/notes/) |

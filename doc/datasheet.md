@@ -10,8 +10,8 @@ delay line with two settings (EMA), and the control logic.
 and every sense, offset, energy and slice figure simulates its Magic extraction ("column
 extracted"); the well-bias generator, the delay line, the control logic and the output latches are
 simulated from their schematics there, as the specification's well rows ask, with estimated wire
-loads outside the drawn columns. Each table names its run: **CI ec6a487** is `.ci/run` on a clean
-clone of commit ec6a487, 2026-12-25 (`signoff run` on signoff/habsense.toml and
+loads outside the drawn columns. Each table names its run: **CI 1ada7d7** is `.ci/run` on a clean
+clone of commit 1ada7d7, 2026-12-25 (`signoff run` on signoff/habsense.toml and
 signoff/hs_column.toml).
 
 ## Operating conditions
@@ -26,7 +26,7 @@ signoff/hs_column.toml).
 Corners run: tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 105 C, low R and C),
 sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 105 C at each corner.
 
-## Characteristics (CI ec6a487)
+## Characteristics (CI 1ada7d7)
 
 | figure | condition | min | typ (tt) | max | limit | netlist | row |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Fast mode is hardly faster than low power in this design: 0.599 against 0.600 ns
 
 ## Plots
 
-Made by `python3 scripts/plots.py SPEC --label "CI ec6a487"` on that run's spec folder (`make plots`
+Made by `python3 scripts/plots.py SPEC --label "CI 1ada7d7"` on that run's spec folder (`make plots`
 does the same for the last run in build/); the layout plot by `make layout-png`:
 
 ![Sense delay against differential](img/delay_differential.png)
@@ -80,8 +80,46 @@ does the same for the last run in build/); the layout plot by `make layout-png`:
 - RST_N low holds the well tied to VDD (FBB_EN = 0) and clears the CSEL latch and the MODE
   register. Hold RST_N low while VDD ramps and release it once the supply has settled.
 
+## Real-number model
+
+model/hs_sense.sv gives one column's sense delay and read data for system simulation:
+
+    t_sense = t_int + tau * ln(100 mV / |dv|)
+    t_int = T_INT[m,e] + T_INT_T[m,e] (T - 27 C) + T_INT_V[m,e] (VDD - 1.8 V), tau likewise
+
+with dv the differential at the SA inputs as SAE rises, m the mode and e DOUT's edge (rising
+through the output latch's stacked PMOS, falling through one NMOS). DOUT takes the sign of dv
+t_sense after SAE rises. Its defaults are the typical corner's fit; scripts/model_bench.py fits
+the 24 parameters to the extracted column at any corner (reads at 2, 10 and 70 mV at -40 and
+105 C and at -40 C 0.1 V lower) and judges the model at 27 C at 1, 5, 20 and 40 mV, which the fit
+did not use:
+
+| corner | worst error of the model's sense delay | t_int, fast mode, DOUT falling, at 27 C and 1.8 V |
+|---|---|---|
+| tt | 1.50 % | 0.523 ns |
+| ss | 2.44 % | 0.528 ns |
+| ff | 1.52 % | 0.450 ns |
+| sf | 2.52 % | 0.438 ns |
+| fs | 0.98 % | 0.499 ns |
+
+Limit 15 % (model_agreement); the integration time is held to 0.60 ns (model_integration_fast), so
+a slower column fails though a refitted model would still agree. CI 1ada7d7. Under 1 mV the model
+holds the 1 mV delay; it knows nothing of offset, so a read under the offset is not modelled.
+
+## Control logic
+
+rtl/hs_ctrl.sv is the control block in synthesisable SystemVerilog, the same function as the
+hand-placed kit cells of ip/hs_ctrl.spice that the transistor benches simulate. Its self-checking
+bench around the model (reads in both modes and EMA settings, mode switches, the CSEL latch, PRE_N
+and SAE) and its reset test pass with no failure and no unknown output (Icarus, CI 1ada7d7).
+Through the kit's stock OpenROAD flow (sky130hd, flow/hs_ctrl.sdc, slow and fast corners with a
+5 % derate) it routes with no violation, 0.124 ns of setup slack and 0.799 ns of hold slack. The
+constraints declare SAE = DLY AND CLK a timing exception: DLY changes inside CLK high by design,
+and the sense instant is the delay line's, judged in SPICE.
+
 ## Not characterised yet
 
-The real-number model and its agreement with the transistors; the control logic's RTL, reset test
-and flow; mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less
-three sigma 71.8 mV, doc/review.md R3-4); noise. signoff/pending lists what is still open.
+Mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less three
+sigma 71.8 mV, doc/review.md R3-4); noise; sweeps of the model over the whole supply and
+temperature range; energy by block. The slice does not yet simulate the flow's own netlist of the
+control logic (signoff/pending).

@@ -14,6 +14,8 @@ Runs named below:
 - **CI 5384d62**: `.ci/run` on a clean clone of commit 5384d62, 2026-12-25: `signoff run` whole on
   signoff/habsense.toml (hs_column extracted) and signoff/hs_column.toml (DRC, LVS, extraction,
   column bench, faults); figures from its spec/table.md, spec/values.csv and each run's log.
+- **CI 1ada7d7**: the same on commit 1ada7d7, which adds the model, the logic and the flow
+  benches.
 - **CI ec6a487**: the same on commit ec6a487, the final design of the drawn column (CSEL latch,
   generator and output latch drawn); signoff/habsense.toml SIGNOFF OPEN (only pending items),
   signoff/hs_column.toml SIGNOFF PASS.
@@ -64,9 +66,9 @@ doc/design_review.rst keeps its ten cases with their fixes:
 | R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI ec6a487; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
 | R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.5 mV worst (fs); mean less three sigma 99.1 mV over 50 samples at tt; at fs, 71.8 mV (not a row) | CI ec6a487; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
 | R3-5, the plan lagged the first cut | plan revised; datasheet plot of delay against differential in both modes | - | - | done |
-| R3-6, SAE = DLY AND CLK is a clock gate to static timing | - | - | - | not built yet: comes with the control logic's flow (signoff/pending) |
+| R3-6, SAE = DLY AND CLK is a clock gate to static timing | flow/hs_ctrl.sdc declares the gate an exception (set_false_path from DLY, with its reason), gives PRE_N 0.15 pF and SAE 0.1 pF; bench flow takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) at its slow and fast corners with a 5 % derate | setup slack 0.124 ns, hold slack 0.799 ns, 0 routing violations | CI 1ada7d7 | met; the slice still simulates the hand-placed ip/hs_ctrl.spice, not the flow's netlist (signoff/pending, hs_ctrl/flow_netlist) |
 | R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ, extracted (869.1 fJ at the first extraction) | CI ec6a487 | met, 7 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ |
-| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical | faults 2 of 2 (habsense), 1 of 1 (hs_column) | CI ec6a487 | met for these three; the model's fault is not built yet (signoff/pending) |
+| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical; the model's fault (SA tail drawn at L=0.6, layout script and schematic together) fails the project row model_integration_fast, a fitted parameter held to its budget, while the refitted model still agrees; the logic's fault (MODE on CLK rise) fails logic_bench | faults 4 of 4 (habsense), 1 of 1 (hs_column) | CI 1ada7d7 | met |
 | R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI ec6a487 | done |
 | R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
 
@@ -154,3 +156,7 @@ With the column extracted (CI ec6a487, ngspice's "Total elapsed time" of each ru
 
 The spec check of signoff/habsense.toml took 840 s and its faults 198 s; signoff/hs_column.toml's
 spec check 10 s. CI's wall time was 17 min on 8 cores, inside its 30 minutes.
+
+CI 1ada7d7 adds the model bench (four transistor runs of 16 to 18 s each a corner, then Icarus),
+the logic bench (about 1 s) and the flow bench (about 1 min): the spec check took 1492 s, the faults
+205 s, and CI's wall time was 28 min on 8 cores, inside its 30 minutes but close to them.
