@@ -38,6 +38,17 @@ plots:
 flow:
 	$(PYTHON) scripts/flow.py
 
+# sense delay against temperature and supply from the model's defaults: doc/img/model_sweep.png
+# and doc/model_sweep.csv (the model's sweep, outside CI)
+.PHONY: model-sweep
+model-sweep:
+	$(PYTHON) scripts/model_sweep.py --label "model/hs_sense.sv defaults"
+
+# the SA's input-referred noise, an estimate from .noise at the start of the integration (tt)
+.PHONY: noise-estimate
+noise-estimate:
+	$(PYTHON) scripts/noise_estimate.py
+
 # every bench once at the crossing corners, outside CI; writes doc/crossings.md (long: start it in the background)
 .PHONY: crossings
 crossings:

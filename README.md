@@ -116,6 +116,8 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 - `make flow` takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) and prints its
   slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v.
 - `make crossings` runs each bench once at the crossing corners and rewrites doc/crossings.md.
+- `make model-sweep` sweeps the model over temperature and supply (doc/img/model_sweep.png,
+  doc/model_sweep.csv); `make noise-estimate` prints the SA's input-referred noise estimate.
 
 `.ci/run` installs what these need, runs `make test` and prints signoff/pending.
 

@@ -106,6 +106,28 @@ Limit 15 % (model_agreement); the integration time is held to 0.60 ns (model_int
 a slower column fails though a refitted model would still agree. CI 1ada7d7. Under 1 mV the model
 holds the 1 mV delay; it knows nothing of offset, so a read under the offset is not modelled.
 
+Sense delay against temperature and supply, from the model's defaults (`make model-sweep`, which
+writes doc/model_sweep.csv beside the plot; the model's sweep, not new transistor runs; the
+slower of DOUT's two edges):
+
+![Sense delay against temperature and supply, model](img/model_sweep.png)
+
+## Noise (estimate)
+
+`make noise-estimate` linearises the SA's input pair and tail (the schematic's devices) about the
+start of the integration (SAE high, inputs 50 mV under VDD, XN and XP at 1.2 V) and refers their
+.noise to the differential input, integrated from 1 MHz to the integrator's noise bandwidth
+1 / (2 t_int). It is an estimate: a StrongARM latch is sampled and time-varying, and the latch
+pairs' noise during regeneration is left out.
+
+| corner | input-referred density at 100 MHz | integrated, rms |
+|---|---|---|
+| tt, 1.80 V, 27 C, t_int 0.52 ns | 7.6 nV/rtHz | 0.21 mV |
+| ss, 1.62 V, -40 C, t_int 0.53 ns | 7.4 nV/rtHz | 0.20 mV |
+| ff, 1.98 V, 105 C, t_int 0.45 ns | 7.9 nV/rtHz | 0.23 mV |
+
+About 3 % of the offset sigma (7.1 mV): the read margin is set by offset, not noise.
+
 ## Control logic
 
 rtl/hs_ctrl.sv is the control block in synthesisable SystemVerilog, the same function as the
@@ -120,6 +142,6 @@ and the sense instant is the delay line's, judged in SPICE.
 ## Not characterised yet
 
 Mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less three
-sigma 71.8 mV, doc/review.md R3-4); noise; sweeps of the model over the whole supply and
-temperature range; energy by block. The slice does not yet simulate the flow's own netlist of the
-control logic (signoff/pending).
+sigma 71.8 mV, doc/review.md R3-4); noise in transient (above, only a linear estimate); energy by
+block; a read's waveforms. The slice does not yet simulate the flow's own netlist of the control
+logic (signoff/pending).
