@@ -62,7 +62,9 @@ names its netlist and the run that made it.
 
 CI 1ada7d7 is `.ci/run` on a clean clone of commit 1ada7d7 (2026-12-25), which ran `signoff run`
 whole on signoff/habsense.toml and signoff/hs_column.toml: SIGNOFF PASS on both, in 28 minutes.
-Later commits change only documents. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
+CI 6367dc3, the same on commit 6367dc3 (which adds the model sweep and the noise estimate, outside
+the sign-off), passed the same way in 21 minutes with the same figures. Later commits add the
+flow's SPICE output (not yet the slice's netlist) and documents. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
 ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
 doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice). The datasheet
 (doc/datasheet.md) gives typical values and plots; doc/review.md answers the design reviews case
@@ -70,7 +72,8 @@ by case.
 
 What is open stands in signoff/pending: the slice and the other benches still simulate the
 hand-placed kit cells of ip/hs_ctrl.spice, not the netlist that the flow builds from
-rtl/hs_ctrl.sv.
+rtl/hs_ctrl.sv: with the flow's netlist the energy per read rose to 904 fJ, over its 800 fJ limit,
+from the clock tree and port buffers that the flow adds (doc/notes/ctrl-flow-netlist-energy.md).
 
 ## Using the slice
 
@@ -114,7 +117,8 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
   column's plot.
 - `make logic` runs the control logic's self-checking bench and reset test in Icarus.
 - `make flow` takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) and prints its
-  slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v.
+  slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v and, as
+  kit cells in SPICE, in build/flow/hs_ctrl.spice.
 - `make crossings` runs each bench once at the crossing corners and rewrites doc/crossings.md.
 - `make model-sweep` sweeps the model over temperature and supply (doc/img/model_sweep.png,
   doc/model_sweep.csv); `make noise-estimate` prints the SA's input-referred noise estimate.

@@ -120,6 +120,8 @@ start of the integration (SAE high, inputs 50 mV under VDD, XN and XP at 1.2 V) 
 1 / (2 t_int). It is an estimate: a StrongARM latch is sampled and time-varying, and the latch
 pairs' noise during regeneration is left out.
 
+Run on the tree of commit 6367dc3:
+
 | corner | input-referred density at 100 MHz | integrated, rms |
 |---|---|---|
 | tt, 1.80 V, 27 C, t_int 0.52 ns | 7.6 nV/rtHz | 0.21 mV |
@@ -144,4 +146,4 @@ and the sense instant is the delay line's, judged in SPICE.
 Mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less three
 sigma 71.8 mV, doc/review.md R3-4); noise in transient (above, only a linear estimate); energy by
 block; a read's waveforms. The slice does not yet simulate the flow's own netlist of the control
-logic (signoff/pending).
+logic: with it the energy per read was 904 fJ (signoff/pending, doc/notes/ctrl-flow-netlist-energy.md).

@@ -1,0 +1,23 @@
+# Control logic from the flow: energy per read over the limit
+
+Symptom: with ip/hs_ctrl.spice replaced by the netlist that the stock OpenROAD flow builds from
+rtl/hs_ctrl.sv (scripts/flow.py, build/flow/hs_ctrl.spice: 28 kit cells), the energy bench gave
+904.1 fJ per read and column at tt, against 792.2 fJ with the hand-placed control and the 800 fJ
+limit (`signoff sim signoff/habsense.toml energy --corner tt --samples 0 -j 1`, on a worktree of
+6367dc3 with that netlist copied in and the slice benches regenerated). The slice itself read
+right at tt, ff and fs, with larger differentials at SAE (127.3 mV at tt against 110.2, 94.5 mV at
+fs against 83.8) and 1.258 ns of read access at tt against 1.18; the delay line's bench gave
+97.0 mV at fs against 85.5.
+
+Cause (hs_ctrl alone in ngspice at tt, 10 ns clock, with the column loads of the sedelay bench, on
+the same worktree): the control draws 1271 fJ a cycle against 684 fJ, about 73 fJ of the 112 fJ
+rise per column (one eighth of the shared block). The flow built a clock tree for a block with one
+latch and one flip-flop (six clkbuf_8 and a clkinv_2 that switch every cycle), put a buf_8 on every
+port (11) and added two hold delay cells. Its edges are also later: PRE_N follows CLK by 299 ps
+instead of 133 ps and SAE follows DLY by 292 ps instead of 233 ps, so the bitlines swing further
+before SAE; that share of the rise was not measured.
+
+Not fixed yet: ip/hs_ctrl.spice stays the hand-placed kit cells (the same function as
+rtl/hs_ctrl.sv), and signoff/pending keeps the row for the flow's netlist. To try: no clock tree
+for this block (the clock reaches two state cells and the PRE_N and SAE drivers), port buffers
+sized to the loads rather than buf_8 throughout, and the hand-placed block's drive on PRE_N and SAE.
