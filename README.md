@@ -17,7 +17,7 @@ well-bias generator, a sense-enable delay line and the control logic among its e
  | SAE FBB_EN     |   +------------------+
  +--+---+----+----+--> SAE (out, for the row driver)
     |   |    | FBB_EN    +-------------+
-    |   |    +---------->| hs_wellbias |--VNW--+-- 8 x 150 fF decap
+    |   |    +---------->| hs_wellbias |--VNW--+-- 8 x column well decap
     |   |                +-------------+       |
     |   |      x8 +----------------------------v-----------------------+
     |   +-------->| hs_column: 2 x hs_precharge, hs_colmux (2:1 TG),   |<-- BL/BLB x 2
@@ -73,7 +73,9 @@ by case.
 What is open stands in signoff/pending: the slice and the other benches still simulate the
 hand-placed kit cells of ip/hs_ctrl.spice, not the netlist that the flow builds from
 rtl/hs_ctrl.sv: with the flow's netlist the energy per read rose to 904 fJ, over its 800 fJ limit,
-from the clock tree and port buffers that the flow adds (doc/notes/ctrl-flow-netlist-energy.md).
+from the clock tree and port buffers that the flow adds (energy bench on a worktree of 6367dc3 with
+that netlist, doc/notes/ctrl-flow-netlist-energy.md). The offset stretch row (7.12 mV against 5 mV,
+CI 1ada7d7) stands there too.
 
 ## Using the slice
 
@@ -93,9 +95,9 @@ from the clock tree and port buffers that the flow adds (doc/notes/ctrl-flow-net
 Hold RST_N low while VDD ramps and release it once the supply has settled. Reset holds FBB_EN low,
 so the tie keeps the well at VDD while the generator's reference and the registers are not yet
 defined. Before the well decap was referenced to VDD, a release during a 10 ns ramp with MODE at 1
-took the forward bias to 0.82 to 0.93 V; with it, the same power-up without reset peaked at 0.316
-to 0.374 V, under the 0.40 V limit (doc/review.md, R3-3), but only the power-up with reset is held
-to the limit in CI.
+took the forward bias to 0.82 to 0.93 V (the design review's runs, case R3-3); with it, the same
+power-up without reset peaked at 0.316 to 0.374 V, under the 0.40 V limit (run no-reset e1c754e,
+doc/review.md), but only the power-up with reset is held to the limit in CI.
 
 The row driver must drop the wordline on SAE: WL = row select AND CLK AND NOT SAE. Row select and
 WLT must fall early in CLK low, so that DLY is low before CLK rises, because a WLT held into the next

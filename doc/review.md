@@ -14,6 +14,7 @@ Runs named below:
 - **CI 5384d62**: `.ci/run` on a clean clone of commit 5384d62, 2026-12-25: `signoff run` whole on
   signoff/habsense.toml (hs_column extracted) and signoff/hs_column.toml (DRC, LVS, extraction,
   column bench, faults); figures from its spec/table.md, spec/values.csv and each run's log.
+- **CI 83a18a3**: the same on commit 83a18a3, the final one; both configurations SIGNOFF PASS.
 - **CI 1ada7d7**: the same on commit 1ada7d7, which adds the model, the logic and the flow
   benches.
 - **CI ec6a487**: the same on commit ec6a487, the final design of the drawn column (CSEL latch,
@@ -105,17 +106,17 @@ project's to change, so each stands here with what it needs.
 signoff's kind "models" judges each row's figure as printed. It does not check the three things
 below, so they are shown here.
 
-- **Every corner ran.** spec/values.csv of CI ec6a487 holds 408 figures: tt 243, ss 41, ff 41, sf 41, fs 42. Every row
+- **Every corner ran.** spec/values.csv of CI 83a18a3 holds 423 figures: tt 250, ss 43, ff 43, sf 43, fs 44. Every row
   with a bench ran at all five corners (sense and well rows also at their temperatures), except
   energy_per_read, function_typical (tt by the specification) and the mismatch rows (50 samples at tt).
-  The crossing corners ran outside CI (doc/crossings.md).
-  The six rows of later parts (model, logic, flow) did not run: their benches do not exist yet, and
-  they stand in signoff/pending.
-- **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
+  The model bench ran at all five corners; the logic and flow benches have no process corner
+  (the flow times its own slow and fast corners). The crossing corners ran outside CI
+  (doc/crossings.md).
+  - **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
   .ends, .param and .include lines gives 9 C lines and 123 X lines; the X lines name only the project's own blocks and
   sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and sky130_fd_sc_hd cells
   (and2_1, and2_2, buf_2, buf_8, dfrtn_1, dlrtn_1, inv_2). The C lines are the nine estimated wire loads
-  in hs_slice, marked as such. No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit ec6a487.
+  in hs_slice, marked as such. No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 83a18a3.
 - **Each script's figure comes from a simulation.** scripts/offset.py runs ngspice in pipe mode on
   $SIGNOFF_HEADER and $SIGNOFF_NETLIST, keeps one mismatch draw through the search (alterparam and
   reset), and logs every decision with OUTP and OUTN in command.log (each of the 50 CI samples has its
@@ -160,3 +161,24 @@ spec check 10 s. CI's wall time was 17 min on 8 cores, inside its 30 minutes.
 CI 1ada7d7 adds the model bench (four transistor runs of 16 to 18 s each a corner, then Icarus),
 the logic bench (about 1 s) and the flow bench (about 1 min): the spec check took 1492 s, the faults
 205 s, and CI's wall time was 28 min on 8 cores, inside its 30 minutes but close to them.
+
+Every bench in CI 83a18a3, the final commit (span of each run folder's file times, one thread a
+run, except the column, whose ngspice prints its own):
+
+| bench | runs in CI | time a run |
+|---|---|---|
+| slice | 5 corners | 225 to 246 s |
+| energy | tt | 89 s |
+| sense_fast | 65 (corners and temperatures, 50 samples at tt) | 9.9 to 24.2 s |
+| sense_lp | 65 | 11.3 to 23.0 s |
+| sedelay | 55 (5 corners, 50 samples at tt) | 4.6 to 9.8 s |
+| regen | 10 | 3.7 to 5.7 s |
+| wellbias | 65 | 36.8 to 57.2 s |
+| offset | 50 samples | 3.3 to 4.7 s |
+| model | 5 corners | 47.7 to 57.9 s |
+| logic | 1 | under 1 s |
+| flow | 1 | 54 s |
+| column (hs_column.toml) | 5 corners | 9.6 to 11.4 s (ngspice's own) |
+
+The spec check of signoff/habsense.toml took 920 s, its faults 175 s; CI's wall time was 18 min on
+8 cores.
