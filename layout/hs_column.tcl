@@ -19,24 +19,15 @@ set width 5.0
 set bitline {BL0 0.5 BLB0 2.0 BL1 3.0 BLB1 4.5}
 
 set root [pwd]
+source [file join $root layout common.tcl]
 file mkdir build/layout
 cd build/layout
 drc off
 load hs_column -silent
 box 0 0 0 0
 
-# size lookups
-proc kind {name} { lindex $::size($name) 0 }
-proc W {name} { lindex $::size($name) 1 }
-proc L {name} { lindex $::size($name) 2 }
-proc fingers {name} { lindex $::size($name) 3 }
-proc pmos {name} { string match *pfet* [kind $name] }
-
 # gate centre to diffusion contact centre, single finger
 proc reach {name} { expr {[L $name] / 2.0 + 0.145} }
-
-# gate edge to poly contact centre
-proc padreach {name} { expr {[W $name] / 2.0 + ([pmos $name] ? 0.32 : 0.275)} }
 
 # finger pitch of a multi-finger device; the generator stretches gates under 0.185 um
 proc pitch {name} {
@@ -45,19 +36,7 @@ proc pitch {name} {
     expr {2.0 * $half + 0.29}
 }
 
-# paint a rectangle (um)
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# paint a rectangle about a centre
-proc at {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# vias with their metal, lowest first
-proc via1 {x y} { at m1 $x $y 0.26 0.32; at m2 $x $y 0.26 0.32; at via1 $x $y 0.26 0.26 }
+# via2 and via3 with their metal (via1 is in common.tcl)
 proc via2 {x y} { at m2 $x $y 0.28 0.37; at m3 $x $y 0.33 0.73; at via2 $x $y 0.28 0.28 }
 proc via3 {x y} { at m3 $x $y 0.38 0.64; at m4 $x $y 0.33 0.33; at via3 $x $y 0.32 0.32 }
 proc stack {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
@@ -108,13 +87,6 @@ proc tap {type y} {
 
 # a gate line across the whole width
 proc gateline {y} { rect m1 0 [expr {$y - 0.115}] $::width [expr {$y + 0.115}] }
-
-# a port label on a shape
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
-}
 
 # vertical wire on metal2 (x centre)
 proc vwire {x y1 y2 {w 0.14}} { rect m2 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }

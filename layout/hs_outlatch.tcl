@@ -11,18 +11,12 @@ array set size {
 }
 
 set root [pwd]
+source [file join $root layout common.tcl]
 file mkdir build/layout
 cd build/layout
 drc off
 load hs_outlatch -silent
 box 0 0 0 0
-
-# size lookups
-proc kind {name} { lindex $::size($name) 0 }
-proc W {name} { lindex $::size($name) 1 }
-proc L {name} { lindex $::size($name) 2 }
-proc fingers {name} { lindex $::size($name) 3 }
-proc pmos {name} { string match *pfet* [kind $name] }
 
 # finger pitch; the generator stretches gates under 0.185 um
 proc pitch {name} {
@@ -30,24 +24,6 @@ proc pitch {name} {
     set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
     expr {2.0 * $half + 0.29}
 }
-
-# gate centre to the centre of its generated poly contact
-proc padreach {name} { expr {[W $name] / 2.0 + ([pmos $name] ? 0.32 : 0.275)} }
-
-# paint a rectangle (um)
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# paint a rectangle about a centre
-proc at {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# via1 on a contact strip (metal long upwards) and on a horizontal track (metal1 long sideways)
-proc svia {x y} { at m1 $x $y 0.26 0.32; at m2 $x $y 0.26 0.32; at via1 $x $y 0.26 0.26 }
-proc tvia {x y} { at m1 $x $y 0.32 0.26; at m2 $x $y 0.26 0.32; at via1 $x $y 0.26 0.26 }
 
 # a gate contact on a track: poly, licon, li, mcon, metal1
 proc gcon {x y} {
@@ -94,13 +70,6 @@ proc tap {y} {
     rect m1 0 [expr {$y - 0.165}] $::width [expr {$y + 0.165}]
     rect psc 0.44 [expr {$y - 0.085}] [expr {$::width - 0.44}] [expr {$y + 0.085}]
     rect mcon 0.47 [expr {$y - 0.085}] [expr {$::width - 0.47}] [expr {$y + 0.085}]
-}
-
-# a port label on a shape
-proc pin {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -232,30 +201,30 @@ gcon $gQBfb $yTrackQB
 # ---------------------------------------------------------------- drains
 # S and R: one metal2 line from invp's strip to invn's, a via onto their track on the way
 foreach x [list $xS $xR] y [list $yTrackS $yTrackR] {
-    svia $x $yP
-    svia $x $yN
+    via1 $x $yP
+    via1 $x $yN
     vwire $x $yN $yP
-    tvia $x $y
+    via1x $x $y
 }
 
 # QB: norp's left strip sits 80 nm right of fbn's right one, so one wide metal2 line takes both
-svia $xQBp $yP
-svia $xQBfb $yN
+via1 $xQBp $yP
+via1 $xQBfb $yN
 rect m2 [expr {$xQBfb - 0.07}] $yN [expr {$xQBp + 0.07}] $yP
 set xQBtie [expr {($xQBp + $xQBfb) / 2.0}]
-tvia $xQBtie $yTrackQB
-svia $xQBn $yN
+via1x $xQBtie $yTrackQB
+via1 $xQBn $yN
 vwire $xQBn $yN $yTrackQB
-tvia $xQBn $yTrackQB
+via1x $xQBn $yTrackQB
 
 # Q: norp's right strip down, norn's and fbn's outer strips up
-svia $xQp $yP
+via1 $xQp $yP
 vwire $xQp $yP $yTrackQ
-tvia $xQp $yTrackQ
+via1x $xQp $yTrackQ
 foreach x [list $xQn $xQfb] {
-    svia $x $yN
+    via1 $x $yN
     vwire $x $yN $yTrackQ
-    tvia $x $yTrackQ
+    via1x $x $yTrackQ
 }
 
 # ---------------------------------------------------------------- tracks
