@@ -21,7 +21,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+# the flow first: signoff holds ip/hs_ctrl.spice equal to the build/flow/hs_ctrl.spice it writes
+signoff: layout flow
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -32,8 +33,16 @@ RUN ?= signoff run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/habsense/spec --label "$(RUN)"
 
+# a read's waveforms and its energy by block (doc/img/read_waveforms.png, doc/img/energy_blocks.png):
+# the energy bench once more at tt with one ammeter a block, on the cells of the last signoff run
+CELLS ?= build/signoff/habsense/spec/energy/tt/cells.spice
+.PHONY: read-plots
+read-plots:
+	$(PYTHON) scripts/read_plots.py $(CELLS) --label "$(RUN)"
+
 # the control logic through the kit's stock OpenROAD flow (sky130hd): slacks at slow and fast,
-# routing violations; final netlist in build/flow/hs_ctrl_final.v
+# routing violations; final netlist in build/flow/hs_ctrl_final.v and, as kit cells in SPICE,
+# build/flow/hs_ctrl.spice (committed as ip/hs_ctrl.spice)
 .PHONY: flow
 flow:
 	$(PYTHON) scripts/flow.py

@@ -1,8 +1,11 @@
 // Read-path control of the habsense slice
 //
-// The same logic as ip/hs_ctrl.spice, written for synthesis:
+// The stock OpenROAD flow builds it into kit cells (scripts/flow.py), and that netlist is the
+// slice's ip/hs_ctrl.spice:
 // - CSEL passes a latch that is open while CLK is low and closed while it is high, so the 2:1 mux
-//   switches during the precharge and holds through the sense;
+//   switches during the precharge and holds through the sense (registered on the CLK rise that
+//   starts the read, the selects switched with WL and their edges cost the first read after a
+//   switch a third of its differential: doc/notes/col-mux-lag-extracted.md);
 // - MODE is registered on CLK fall, so a mode change never lands inside a sense;
 // - FBB_EN is low while RST_N is low, so the well tie holds VNW at VDD through reset;
 // - PRE_N follows CLK (precharge while CLK is low);

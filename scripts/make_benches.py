@@ -41,6 +41,20 @@ ENERGY_CYCLES = [("read", 1, 0, 1, 0), ("read", 0, 0, 1, 0), ("read", 1, 0, 1, 0
 SETTLED_FAST = {2, 3, 4, 5}
 
 
+def mode_register(netlist=os.path.join(ROOT, "ip", "hs_ctrl.spice")):
+    """Instance name (lower case) of the MODE register in the control block's netlist: its one
+    dfrtn_1, whose internal nodes the benches set to start in fast mode."""
+    found = []
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0][0] in "Xx" and words[-1] == "sky130_fd_sc_hd__dfrtn_1":
+                found.append(words[0].lower())
+    if len(found) != 1:
+        raise ValueError(f"{netlist}: {len(found)} sky130_fd_sc_hd__dfrtn_1 cells, not the one MODE register")
+    return found[0]
+
+
 def stored(row, pair):
     """Bit held by a cell once the writes are done."""
     if row == 0:
@@ -213,7 +227,7 @@ def stimulus(cycles, with_writes):
     lines += ["* start from the generator's fast-mode operating point: MODE register at 1,",
               "* cells opposite to what the writes will put there, DOUT opposite to the first read"]
     first = reads[0]["bits"]
-    mode_nodes = "xs.xctrl.xmodereg"
+    mode_nodes = f"xs.xctrl.{mode_register()}"
     mode_ic = (f".ic v({mode_nodes}.a_543_47#)=0 v({mode_nodes}.a_761_289#)={{vdd}} "
                f"v({mode_nodes}.a_1108_47#)={{vdd}} v({mode_nodes}.a_1283_21#)=0")
     lines.append(mode_ic)

@@ -21,3 +21,15 @@ Not fixed yet: ip/hs_ctrl.spice stays the hand-placed kit cells (the same functi
 rtl/hs_ctrl.sv), and signoff/pending keeps the row for the flow's netlist. To try: no clock tree
 for this block (the clock reaches two state cells and the PRE_N and SAE drivers), port buffers
 sized to the loads rather than buf_8 throughout, and the hand-placed block's drive on PRE_N and SAE.
+
+Fix (scripts/flow.py, flow/pre_cts.tcl): the flow's clock tree synthesis skips the CLK net
+(set_cts_config -skip_nets in the stock flow's PRE_CTS_TCL hook), so CLK drives its two state
+cells and the PRE_N and SAE drivers straight from the pin, as the macro's clock distribution
+does for any leaf; only the outputs get port buffers (buf_8), and the inputs none, so no buffer
+stands in front of CLK or DLY. The flow now builds 14 cells: the CSEL latch (dlxtp_1 with a
+nand2 gate and an and2 on D for its reset), the MODE register (dfrtn_1), the PRE_N and SAE
+buffers, an and2 for SAE, the select drivers and one hold delay cell on RST_N to the register's
+reset, which does not switch in a read. Same bench and corner as above: 795.7 fJ against 792.2 fJ
+with the hand-placed block (ctrl 97.0 fJ of it per column, `make read-plots`); setup slack
+0.524 ns, hold 0.467 ns, no routing violation. ip/hs_ctrl.spice is now the flow's netlist, held
+equal to the one each run builds by signoff's [[rebuilt]] entry.
