@@ -184,8 +184,8 @@ R3-10 came from a second reading of the revised plan against the parts that foll
      - high
      - The flow's constraints declare the gate an exception; the slice simulates the flow's own
        netlist.
-     - bench flow (flow/hs_ctrl.sdc); the slice still simulates the hand-placed ip/hs_ctrl.spice
-       (signoff/pending)
+     - bench flow (flow/hs_ctrl.sdc, flow/pre_cts.tcl); the slice and energy benches simulate the
+       flow's netlist, ip/hs_ctrl.spice, held to the rebuilt one by signoff
    * - R3-7
      - Energy had 50 fJ of margin, and the drawn wiring of XN, XP, the tail and the SA outputs
        would take most of it.

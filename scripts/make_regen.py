@@ -10,12 +10,29 @@ CELL_ON = 1.4
 CELL_WIDTH = 0.95
 SAE_ON = 2.6
 SAE_WIDTH = 3.34            # the SAE window a read must resolve in
-EN_FALL = 47.0              # generator off, in the idle cycle
 
-# (mode, data, differential in mV) a cycle, None for idle; the first read only sets the latch.
-# Data 1 pulls BLB down, so INP > INN, OUTN falls and DOUT rises; every read flips DOUT.
-CYCLES = [("fast", 0, 70), ("fast", 1, 1), ("fast", 0, 5), ("fast", 1, 20), ("fast", 0, 70), None,
-          ("lp", 1, 1), ("lp", 0, 5), ("lp", 1, 20), ("lp", 0, 70)]
+# DOUT's edge: it rises through the output latch's stacked PMOS and falls through one NMOS, about
+# 85 ps apart at tt (doc/notes/model-dout-edges.md), so each differential is read with both
+EDGES = ("rise", "fall")
+MILLIVOLTS = (1, 5, 20, 70)
+
+
+def both_edges(millivolts):
+    """(mode, data, differential in mV) a cycle, None for the idle cycle of the mode switch: an
+    opening read that only sets the latch, then each differential read twice in fast mode and in
+    low power. Data 1 pulls BLB down, so INP > INN, OUTN falls and DOUT rises; every read flips
+    DOUT, so the two reads of a differential are one of each edge."""
+    plan = [("fast", 0, 70)]
+    for mode in ("fast", "lp"):
+        if mode == "lp":
+            plan.append(None)
+        for value in millivolts:
+            plan += [(mode, 1, value), (mode, 0, value)]
+    return plan
+
+
+CYCLES = both_edges(MILLIVOLTS)
+EN_FALL = PERIOD * (CYCLES.index(None) - 1) + 7.0     # generator off after the last fast read
 
 
 def pulses(starts, width, high, edge=0.06):
@@ -27,12 +44,13 @@ def pulses(starts, width, high, edge=0.06):
 
 
 def regen_tag(mode, data, millivolts):
-    return f"{mode}_{millivolts}"
+    return f"{mode}_{millivolts}_{EDGES[0] if data else EDGES[1]}"
 
 
 def deck(cycles=CYCLES, en_fall=EN_FALL, tag_of=regen_tag,
          title="Sense near the trip point, both modes, one column",
-         about="Reads of 1, 5, 20 and 70 mV at the SA inputs in fast mode, then the same in low power."):
+         about="Reads of 1, 5, 20 and 70 mV at the SA inputs, DOUT rising and falling, in fast "
+               "mode, then the same in low power."):
     """The bench's lines; scripts/model_bench.py calls it with its own reads."""
     reads = [(cycle, read) for cycle, read in enumerate(cycles) if read]
     lines = [title,
@@ -112,9 +130,11 @@ def deck(cycles=CYCLES, en_fall=EN_FALL, tag_of=regen_tag,
                   f".meas tran ok_{tag} param='(qs_{tag} {start} ? 1 : 0) * (qe_{tag} {end} ? 1 : 0)'",
                   f".meas tran delay_{tag}_ns param='1e9 * d_{tag}'",
                   f".meas tran dv_{tag}_mv param='1e3 * abs(dv_{tag})'", ""]
-    if "fast_1" in judged and "lp_1" in judged:
-        lines += ["* the 1 mV reads resolve inside their window in both modes",
-                  ".meas tran correct_1mv param='ok_fast_1 * ok_lp_1'"]
+    near_trip = [tag for tag in judged if tag.split("_")[1] == "1"]
+    if len(near_trip) == 4:
+        lines += ["* the 1 mV reads resolve inside their window in both modes, both DOUT edges",
+                  ".meas tran correct_1mv param='" + " * ".join(f"ok_{tag}" for tag in near_trip) +
+                  "'"]
     lines += [".meas tran correct param='" + " * ".join(f"ok_{tag}" for tag in judged) + "'",
               ".end"]
     return lines

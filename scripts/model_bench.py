@@ -29,8 +29,7 @@ import make_regen  # noqa: E402
 
 V_REF_MV = 100.0
 MODES = ("fast", "lp")
-# DOUT's edge: it rises through the output latch's stacked PMOS and falls through one NMOS
-EDGES = ("rise", "fall")
+EDGES = make_regen.EDGES
 # differentials (mV) read in every run; the fit uses FIT_MV, the judged run all of them
 ALL_MV = (1, 2, 5, 10, 20, 40, 70)
 FIT_MV = (2, 10, 70)
@@ -46,19 +45,8 @@ class BenchError(Exception):
 
 
 def cycles():
-    """Opening read, fast reads, an idle cycle for the switch, low-power reads. Each differential
-    is read twice, DOUT rising and then falling, so every read flips DOUT."""
-    plan = [("fast", 0, 70)]
-    for mode in MODES:
-        if mode == "lp":
-            plan.append(None)
-        for millivolts in ALL_MV:
-            plan += [(mode, 1, millivolts), (mode, 0, millivolts)]
-    return plan
-
-
-def tag_of(mode, data, millivolts):
-    return f"{mode}_{millivolts}_{EDGES[0] if data else EDGES[1]}"
+    """The near-trip bench's plan at every differential of ALL_MV, each read with both DOUT edges."""
+    return make_regen.both_edges(ALL_MV)
 
 
 def deck_text(header, netlist, temp, vdd):
@@ -72,7 +60,7 @@ def deck_text(header, netlist, temp, vdd):
     text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:.4f}", text, flags=re.MULTILINE)
     plan = cycles()
     idle = plan.index(None)
-    lines = make_regen.deck(plan, en_fall=make_regen.PERIOD * (idle - 1) + 7.0, tag_of=tag_of,
+    lines = make_regen.deck(plan, en_fall=make_regen.PERIOD * (idle - 1) + 7.0,
                             title="Sense delay against differential for the model fit",
                             about="Reads at " + ", ".join(str(mv) for mv in ALL_MV) +
                                   " mV in fast mode, then the same in low power, each with DOUT "
@@ -105,7 +93,7 @@ def parse_reads(text, name):
     for mode in MODES:
         for edge in EDGES:
             for millivolts in ALL_MV:
-                tag = tag_of(mode, edge == "rise", millivolts)
+                tag = make_regen.regen_tag(mode, edge == "rise", millivolts)
                 needed = [f"ok_{tag}", f"delay_{tag}_ns", f"dv_{tag}_mv"]
                 missing = [key for key in needed if key not in values]
                 if missing:

@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: temp=(?P<temp>-?[0-9.]+))?$")
 TRIP = re.compile(r"^trip_mv\s*=\s*([-+0-9.eE]+)\s*$")
-DELAY = re.compile(r"^delay_(fast|lp)_([0-9]+)_ns\s*=\s*([-+0-9.eE]+)\s*$")
+DELAY = re.compile(r"^delay_(fast|lp)_([0-9]+)_(rise|fall)_ns\s*=\s*([-+0-9.eE]+)\s*$")
 MILLIVOLTS = [1, 5, 20, 70]
 # tt at both temperature ends, and the coldest slow-PMOS corner, where the well bias counts most
 CURVES = [("tt", -40), ("tt", 105), ("sf", -40)]
@@ -82,7 +82,8 @@ def trip_points(spec):
 
 
 def regen_delays(spec, corner, temp):
-    """{(mode, mV): delay_ns} of one near-trip run."""
+    """{(mode, mV): delay_ns} of one near-trip run, the slower of DOUT's two edges (the bench reads
+    each differential with DOUT rising and falling; the edges differ by the output latch)."""
     log = os.path.join(spec, "regen", f"{corner}_temp_{temp:g}", "run.log")
     if not os.path.exists(log):
         raise PlotError(f"{log} is missing")
@@ -91,12 +92,17 @@ def regen_delays(spec, corner, temp):
         for line in handle:
             match = DELAY.match(line.strip())
             if match:
-                delays[(match.group(1), int(match.group(2)))] = float(match.group(3))
+                delays[(match.group(1), int(match.group(2)), match.group(3))] = float(match.group(4))
+    slower = {}
     for mode in ("fast", "lp"):
         for millivolts in MILLIVOLTS:
-            if (mode, millivolts) not in delays:
-                raise PlotError(f"{log}: no delay_{mode}_{millivolts}_ns")
-    return delays
+            both = []
+            for edge in ("rise", "fall"):
+                if (mode, millivolts, edge) not in delays:
+                    raise PlotError(f"{log}: no delay_{mode}_{millivolts}_{edge}_ns")
+                both.append(delays[(mode, millivolts, edge)])
+            slower[(mode, millivolts)] = max(both)
+    return slower
 
 
 def new_axes(width):
@@ -118,7 +124,7 @@ def plot_regen(curves, label, netlist, path):
     axes.set_xscale("log")
     axes.set_xticks(MILLIVOLTS, [str(mv) for mv in MILLIVOLTS])
     axes.set_xlabel("differential at the SA inputs, mV")
-    axes.set_ylabel("SAE to DOUT, ns")
+    axes.set_ylabel("SAE to DOUT, slower edge, ns")
     axes.set_title(f"Sense delay against differential, {netlist} ({label})", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     save(figure, path)

@@ -115,7 +115,7 @@ def run_output(drop=None, garble=None, unresolved=None):
     for mode in mb.MODES:
         for edge in mb.EDGES:
             for mv in mb.ALL_MV:
-                tag = mb.tag_of(mode, edge == "rise", mv)
+                tag = mb.make_regen.regen_tag(mode, edge == "rise", mv)
                 values = {f"ok_{tag}": "1", f"delay_{tag}_ns": "5.0e-01", f"dv_{tag}_mv": f"{mv}"}
                 if tag == unresolved:
                     values[f"ok_{tag}"] = "0"

@@ -26,9 +26,10 @@ def make_run(folder, trips=(1.0, -2.0, 0.5), drop_row=None, garble=None, drop_re
             lines.append(f"regen_near_trip,{corner} temp={temp},1,,extracted")
             run = spec / "regen" / f"{corner}_temp_{temp}"
             run.mkdir(parents=True)
-            text = "".join(f"delay_{mode}_{mv}_ns = {0.3 + 0.1 * index:.4e}\n"
+            text = "".join(f"delay_{mode}_{mv}_{edge}_ns = {0.3 + 0.1 * index + shift:.4e}\n"
                            for mode in ("fast", "lp") for index, mv in enumerate((1, 5, 20, 70))
-                           if (mode, mv) != drop_regen)
+                           for edge, shift in (("rise", 0.08), ("fall", 0.0))
+                           if (mode, mv, edge) != drop_regen)
             (run / "run.log").write_text("correct_1mv = 1\n" + text)
     if drop_row:
         lines = [line for line in lines if not line.startswith(drop_row + ",")]
@@ -66,7 +67,7 @@ def test_missing_values_fails(tmp_path):
 
 
 def test_missing_near_trip_delay_fails(tmp_path):
-    spec = make_run(tmp_path, drop_regen=("lp", 5))
+    spec = make_run(tmp_path, drop_regen=("lp", 5, "fall"))
     assert plots.main([str(spec), "--out", str(tmp_path / "img")]) == 1
 
 
@@ -79,3 +80,10 @@ def test_column_named_extracted_only_from_its_netlist(tmp_path):
     assert plots.column_netlist(str(spec), "schematic") == "schematic"
     (netlists / "hs_column.spice").write_text("* hs_column, extracted by Magic\n.subckt hs_column A\n.ends\n")
     assert plots.column_netlist(str(spec), "schematic") == "column extracted"
+
+
+def test_near_trip_curve_takes_the_slower_edge(tmp_path):
+    spec = make_run(tmp_path)
+    delays = plots.regen_delays(str(spec), "tt", -40)
+    assert abs(delays[("fast", 1)] - 0.38) < 1e-9
+    assert abs(delays[("lp", 70)] - 0.68) < 1e-9

@@ -12,7 +12,7 @@ well-bias generator, a sense-enable delay line and the control logic among its e
     |                              |                          (user's row driver) -> array
  +--v-------------+   +------------v-----+
  | hs_ctrl        |<--| hs_sedelay       |   DLY
- | kit cells      |   | current-starved, |
+ | flow netlist   |   | current-starved, |
  | PRE_N S0/S1    |   | EMA: 2 settings  |
  | SAE FBB_EN     |   +------------------+
  +--+---+----+----+--> SAE (out, for the row driver)
@@ -32,50 +32,49 @@ well-bias generator, a sense-enable delay line and the control logic among its e
 The sense column (precharges, mux, SA and well decap) is drawn (layout/hs_column.tcl) and every
 row that names it simulates its Magic extraction. The well-bias generator and the output latch are
 drawn too (layout/hs_wellbias.tcl, layout/hs_outlatch.tcl) and run extracted in the column bench;
-in the read path's benches they, the delay line and the control stay schematic, as the
-specification's well rows ask, with estimated wire loads outside the drawn columns. Each figure
+in the read path's benches they and the delay line stay schematic, as the specification's well
+rows ask, the control logic is the kit-cell netlist that the OpenROAD flow builds from
+rtl/hs_ctrl.sv, and wire loads outside the drawn columns are estimates. Each figure
 names its netlist and the run that made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 1ada7d7 |
-| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 1ada7d7 |
-| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 1ada7d7 |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 1ada7d7 |
-| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 1ada7d7 |
-| energy per read and column | 792.2 fJ | tt | 800 fJ | column extracted | CI 1ada7d7 |
-| read access | 1.710 ns | ss | 4.5 ns | column extracted | CI 1ada7d7 |
-| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 1ada7d7 |
-| least differential at SAE, slice | 83.8 mV | fs | 70 mV | column extracted | CI 1ada7d7 |
-| differential at SAE, delay-line bench | 85.5 mV (fs); 99.1 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 1ada7d7 |
-| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 1ada7d7 |
-| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 1ada7d7 |
-| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 1ada7d7 |
-| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 1ada7d7 |
-| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 1ada7d7 |
-| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 1ada7d7 |
-| model against transistors, sense delay | 2.52 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 1ada7d7 |
-| model's integration time, fast mode, at 27 C and 1.8 V | 0.528 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 1ada7d7 |
-| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 1ada7d7 |
-| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.124 ns, 0.799 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist | CI 1ada7d7 |
-| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI 1ada7d7 |
+| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 688ed5a |
+| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 688ed5a |
+| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 688ed5a |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 688ed5a |
+| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 688ed5a |
+| energy per read and column | 795.7 fJ | tt | 800 fJ | column extracted | CI 688ed5a |
+| read access | 1.727 ns | ss | 4.5 ns | column extracted | CI 688ed5a |
+| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 688ed5a |
+| least differential at SAE, slice | 83.4 mV | fs | 70 mV | column extracted | CI 688ed5a |
+| differential at SAE, delay-line bench | 85.3 mV (fs); 98.3 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 688ed5a |
+| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 688ed5a |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 688ed5a |
+| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 688ed5a |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 688ed5a |
+| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 688ed5a |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 688ed5a |
+| model against transistors, sense delay | 2.52 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 688ed5a |
+| model's integration time, fast mode, at 27 C and 1.8 V | 0.528 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 688ed5a |
+| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 688ed5a |
+| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.524 ns, 0.467 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI 688ed5a |
+| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI 688ed5a |
 
-CI 1ada7d7 is `.ci/run` on a clean clone of commit 1ada7d7 (2026-12-25), which ran `signoff run`
-whole on signoff/habsense.toml and signoff/hs_column.toml: SIGNOFF PASS on both, in 28 minutes.
-CI 6367dc3, the same on commit 6367dc3 (which adds the model sweep and the noise estimate, outside
-the sign-off), passed the same way in 21 minutes with the same figures. Later commits add the
-flow's SPICE output (not yet the slice's netlist) and documents. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
+CI 688ed5a is `.ci/run` on a clean clone of commit 688ed5a (2026-12-25), which ran `signoff run`
+whole on signoff/habsense.toml and signoff/hs_column.toml: SIGNOFF PASS on both, in 24
+minutes. From that commit the slice and energy benches simulate the control logic as the flow
+builds it (no clock tree for its two state cells, buffers on the outputs only; ip/hs_ctrl.spice is
+the flow's netlist, and `signoff run` fails if it differs from the one it rebuilds); the energy
+per read rose from 792.2 fJ with the earlier hand-placed cells (CI 1ada7d7) to 795.7 fJ, and
+the datasheet splits it by block. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
 ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
-doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice). The datasheet
-(doc/datasheet.md) gives typical values and plots; doc/review.md answers the design reviews case
-by case.
+doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice, with the
+hand-placed control cells of that time). The datasheet (doc/datasheet.md) gives typical values
+and plots; doc/review.md answers the design reviews case by case.
 
-What is open stands in signoff/pending: the slice and the other benches still simulate the
-hand-placed kit cells of ip/hs_ctrl.spice, not the netlist that the flow builds from
-rtl/hs_ctrl.sv: with the flow's netlist the energy per read rose to 904 fJ, over its 800 fJ limit,
-from the clock tree and port buffers that the flow adds (energy bench on a worktree of 6367dc3 with
-that netlist, doc/notes/ctrl-flow-netlist-energy.md). The offset stretch row (7.12 mV against 5 mV,
-CI 1ada7d7) stands there too.
+What is open stands in signoff/pending: the offset stretch row, 7.12 mV against 5 mV (CI 688ed5a;
+the 8 mV limit is met), after the attempts of doc/notes/sa-offset-attempts.md.
 
 ## Using the slice
 
@@ -120,7 +119,11 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 - `make logic` runs the control logic's self-checking bench and reset test in Icarus.
 - `make flow` takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) and prints its
   slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v and, as
-  kit cells in SPICE, in build/flow/hs_ctrl.spice.
+  kit cells in SPICE, in build/flow/hs_ctrl.spice, which ip/hs_ctrl.spice must equal (copy it
+  there after a change to the RTL or the flow's settings).
+- `make read-plots` runs the energy bench once more at tt with one ammeter a block and draws a
+  read's waveforms and its energy by block (doc/img/read_waveforms.png, energy_blocks.png) from the
+  cells of a signoff run (CELLS=..., RUN="...").
 - `make crossings` runs each bench once at the crossing corners and rewrites doc/crossings.md.
 - `make model-sweep` sweeps the model over temperature and supply (doc/img/model_sweep.png,
   doc/model_sweep.csv); `make noise-estimate` prints the SA's input-referred noise estimate.
@@ -134,10 +137,10 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 | ip/ | the IP's blocks, one subcircuit a file, and the slice level ip/hs_slice.spice |
 | array/ | bench cells: own 6T bitcell, the weak cell, the lumped 240 rows, a write driver |
 | benches/ | ngspice decks; slice.sp and energy.sp are generated by scripts/make_benches.py, regen.sp by scripts/make_regen.py |
-| scripts/ | the offset bisection, the bench generators, the model fit (model_bench.py), the logic bench, the flow script, the slice report, the crossing-corner runner and the datasheet and layout plots |
+| scripts/ | the offset bisection, the bench generators, the model fit (model_bench.py), the logic bench, the flow script, the slice report, the crossing-corner runner and the datasheet, read and layout plots |
 | model/ | hs_sense.sv, the real-number model of the sense column (sense delay against differential, mode, supply and temperature) |
 | rtl/ | hs_ctrl.sv, the control logic in synthesisable SystemVerilog |
-| flow/ | hs_ctrl.sdc, the control logic's constraints for the OpenROAD flow |
+| flow/ | hs_ctrl.sdc, the control logic's constraints for the OpenROAD flow, and pre_cts.tcl, which keeps the flow from building a clock tree for it |
 | signoff/ | the sign-off configurations (habsense.toml for the read path, hs_column.toml for the drawn column), the specification's locked limits and the pending list |
 | layout/ | Magic scripts that draw the sense column (hs_column.tcl), the well-bias generator (hs_wellbias.tcl) and the output latch (hs_outlatch.tcl) from the kit's device generators (`make layout`; no GDS is committed) |
 | tests/ | Python tests of the scripts, their inputs (tests/cases/), the logic's Icarus benches (tests/logic/) and the planted faults (tests/faults/) |

@@ -8,11 +8,29 @@ delay line with two settings (EMA), and the control logic.
 
 **Status of these figures.** The sense column (precharges, mux, SA and its well decap) is drawn
 and every sense, offset, energy and slice figure simulates its Magic extraction ("column
-extracted"); the well-bias generator, the delay line, the control logic and the output latches are
-simulated from their schematics there, as the specification's well rows ask, with estimated wire
-loads outside the drawn columns. Each table names its run: **CI 1ada7d7** is `.ci/run` on a clean
-clone of commit 1ada7d7, 2026-12-25 (`signoff run` on signoff/habsense.toml and
-signoff/hs_column.toml).
+extracted"); the well-bias generator, the delay line and the output latches are simulated from
+their schematics there, as the specification's well rows ask, and the control logic as the
+kit-cell netlist that the stock OpenROAD flow builds from rtl/hs_ctrl.sv, with estimated wire
+loads outside the drawn columns. Each table names its run: **CI 688ed5a** is `.ci/run` on a clean
+clone of commit 688ed5a, 2026-12-25 (`signoff run` on signoff/habsense.toml and
+signoff/hs_column.toml; SIGNOFF PASS on both).
+
+## Pins (hs_slice)
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | precharge while low, sense while high (10 ns cycle, 5 ns high in the benches) |
+| RST_N | in | low: well tied to VDD (FBB_EN = 0), CSEL latch and MODE register cleared |
+| MODE | in | 1 fast (forward-biased SA well), 0 low power; registered on CLK fall |
+| EMA | in | 1 adds about 40 % to the sense-enable delay for extra read margin |
+| CSEL | in | pair select of the 2:1 mux: followed while CLK is low, held while CLK is high |
+| WLT | in | wordline timing from the row decoder; starts the sense-enable delay line |
+| BL0..BL15, BLB0..BLB15 | inout | bitline pairs; pairs 2k and 2k+1 share column k |
+| DOUT0..DOUT7 | out | read data, held until the next read resolves |
+| SAE | out | sense enable, for the row driver (WL = row select AND CLK AND NOT SAE) |
+| VDD, VSS | supply | 1.62 to 1.98 V; VSS also biases the substrate |
+
+The SA's well VNW, the delay line's DLY and the control's PRE_N, S0/S1 and FBB_EN are internal.
 
 ## Operating conditions
 
@@ -26,7 +44,7 @@ signoff/hs_column.toml).
 Corners run: tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 105 C, low R and C),
 sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 105 C at each corner.
 
-## Characteristics (CI 1ada7d7)
+## Characteristics (CI 688ed5a)
 
 | figure | condition | min | typ (tt) | max | limit | netlist | row |
 |---|---|---|---|---|---|---|---|
@@ -34,9 +52,9 @@ sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 1
 | sense delay, low-power mode | as above | 0.452 ns | 0.600 / 0.708 ns | 0.993 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
 | offset, untrimmed, fast mode | 50 mismatch samples, tt | -22.2 mV | mean -0.91 mV, sigma 7.12 mV | +14.7 mV | sigma 8 mV (stretch 5, missed) | column extracted | offset_sigma |
 | read at 1 mV | both modes, all corners at -40 and 105 C | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
-| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.947 ns (ff) | 1.183 ns | 1.710 ns (ss) | 4.5 ns | column extracted | read_access |
-| differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 83.8 mV (fs) | 110.2 mV | | 70 mV | column extracted | slice_differential |
-| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 792.2 fJ | | 800 fJ | column extracted | energy_per_read |
+| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.956 ns (ff) | 1.190 ns | 1.727 ns (ss) | 4.5 ns | column extracted | read_access |
+| differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 83.4 mV (fs) | 111.7 mV | | 70 mV | column extracted | slice_differential |
+| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 795.7 fJ | | 800 fJ | column extracted | energy_per_read |
 | forward bias VDD - VNW, fast mode | eight wells, -40 / 27 / 105 C | 0.284 V (ss, -40 C) | 0.303 / 0.320 / 0.332 V | 0.359 V (ff, 105 C) | 0.25 to 0.40 V | schematic | well_forward_bias |
 | highest forward bias | power-up with reset, switches, eight columns firing, 100 mV supply steps | | | 0.374 V (ff, 105 C) | 0.40 V | schematic | well_forward_bias_peak |
 | lowest forward bias once settled | reads, 2 uA load step, 100 mV supply steps with 1 ns edges | 0.268 V (ss, -40 C) | | | 0.25 V | schematic | well_forward_bias_low |
@@ -51,7 +69,7 @@ Fast mode is hardly faster than low power in this design: 0.599 against 0.600 ns
 
 ## Plots
 
-Made by `python3 scripts/plots.py SPEC --label "CI 1ada7d7"` on that run's spec folder (`make plots`
+Made by `python3 scripts/plots.py SPEC --label "CI 688ed5a"` on that run's spec folder (`make plots`
 does the same for the last run in build/); the layout plot by `make layout-png`:
 
 ![Sense delay against differential](img/delay_differential.png)
@@ -63,6 +81,30 @@ does the same for the last run in build/); the layout plot by `make layout-png`:
 ![Offset trip points](img/offset.png)
 
 ![The sense column's layout](img/layout.png)
+
+A read and its energy by block: `make read-plots` runs the energy bench once more at tt on the
+cells of a signoff run (the extracted column among them), with one ammeter a block inside a copy
+of the slice, and draws the measured read and each block's charge from VDD, shared eight ways.
+The blocks add up to the bench's own figure (the script fails past 0.5 %). Run on the cells of
+CI 688ed5a:
+
+![A fast-mode read](img/read_waveforms.png)
+
+![Energy per read by block](img/energy_blocks.png)
+
+| block | energy per read and column, tt, fast mode |
+|---|---|
+| sense column (precharge, mux, SA, well decap) | 592.1 fJ |
+| control logic, one eighth | 97.0 fJ |
+| output latch | 49.2 fJ |
+| well-bias generator, one eighth | 42.3 fJ |
+| sense-enable delay line, one eighth | 15.2 fJ |
+| slice, per column | 795.7 fJ |
+
+The column's share is mostly the bitlines' recharge: the read leaves the discharged bitline about
+0.38 V down by the end of CLK high, as the plot shows, most of it after SAE, when the SA's input
+pair pulls charge through the mux that stays on. The control logic's share is mostly PRE_N's
+precharge gates and wire. The generator's is its bias current in fast mode.
 
 ## Timing rules for the user
 
@@ -92,7 +134,7 @@ through the output latch's stacked PMOS, falling through one NMOS). DOUT takes t
 t_sense after SAE rises. Its defaults are the typical corner's fit; scripts/model_bench.py fits
 the 24 parameters to the extracted column at any corner (reads at 2, 10 and 70 mV at -40 and
 105 C and at -40 C 0.1 V lower) and judges the model at 27 C at 1, 5, 20 and 40 mV, which the fit
-did not use:
+did not use (CI 688ed5a):
 
 | corner | worst error of the model's sense delay | t_int, fast mode, DOUT falling, at 27 C and 1.8 V |
 |---|---|---|
@@ -103,7 +145,7 @@ did not use:
 | fs | 0.98 % | 0.499 ns |
 
 Limit 15 % (model_agreement); the integration time is held to 0.60 ns (model_integration_fast), so
-a slower column fails though a refitted model would still agree. CI 1ada7d7. Under 1 mV the model
+a slower column fails though a refitted model would still agree. Under 1 mV the model
 holds the 1 mV delay; it knows nothing of offset, so a read under the offset is not modelled.
 
 Sense delay against temperature and supply, from the model's defaults (`make model-sweep`, which
@@ -132,18 +174,20 @@ About 3 % of the offset sigma (7.1 mV): the read margin is set by offset, not no
 
 ## Control logic
 
-rtl/hs_ctrl.sv is the control block in synthesisable SystemVerilog, the same function as the
-hand-placed kit cells of ip/hs_ctrl.spice that the transistor benches simulate. Its self-checking
-bench around the model (reads in both modes and EMA settings, mode switches, the CSEL latch, PRE_N
-and SAE) and its reset test pass with no failure and no unknown output (Icarus, CI 1ada7d7).
-Through the kit's stock OpenROAD flow (sky130hd, flow/hs_ctrl.sdc, slow and fast corners with a
-5 % derate) it routes with no violation, 0.124 ns of setup slack and 0.799 ns of hold slack. The
+rtl/hs_ctrl.sv is the control block in synthesisable SystemVerilog. Its self-checking bench around
+the model (reads in both modes and EMA settings, mode switches, the CSEL latch, PRE_N and SAE) and
+its reset test pass with no failure and no unknown output (Icarus, CI 688ed5a). Through the kit's
+stock OpenROAD flow (sky130hd, flow/hs_ctrl.sdc, slow and fast corners with a 5 % derate) it
+routes with no violation, 0.524 ns of setup slack and 0.467 ns of hold slack (CI 688ed5a), into
+14 kit cells: the CSEL latch, the MODE register on CLK fall, the gates, 8-drive buffers on the
+outputs and one delay buffer on RST_N that the flow adds for hold. The flow builds no clock tree
+(flow/pre_cts.tcl): CLK clocks two state cells, and a tree's buffers would only add delay and
+energy. The flow's netlist, written to SPICE, is ip/hs_ctrl.spice, and it is what the slice and
+energy benches simulate; `signoff run` rebuilds it and fails if the committed copy differs. The
 constraints declare SAE = DLY AND CLK a timing exception: DLY changes inside CLK high by design,
 and the sense instant is the delay line's, judged in SPICE.
 
 ## Not characterised yet
 
 Mismatch at corners other than tt (one exception: the delay line's bench at fs, mean less three
-sigma 71.8 mV, doc/review.md R3-4); noise in transient (above, only a linear estimate); energy by
-block; a read's waveforms. The slice does not yet simulate the flow's own netlist of the control
-logic: with it the energy per read was 904 fJ (signoff/pending, doc/notes/ctrl-flow-netlist-energy.md).
+sigma 71.8 mV, doc/review.md R3-4); noise in transient (above, only a linear estimate).

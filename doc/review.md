@@ -20,6 +20,8 @@ Runs named below:
 - **CI ec6a487**: the same on commit ec6a487, the final design of the drawn column (CSEL latch,
   generator and output latch drawn); signoff/habsense.toml SIGNOFF OPEN (only pending items),
   signoff/hs_column.toml SIGNOFF PASS.
+- **CI 688ed5a**: the same on commit 688ed5a, where the slice and energy benches simulate the
+  control logic as the OpenROAD flow builds it (ip/hs_ctrl.spice, the flow's netlist).
 - **crossings 31bcb6d**, **crossings de35967**: `make crossings` (scripts/crossings.py) on those
   commits; the second is doc/crossings.md. It ran with the drawings of the generator and the output
   latch, the column bench and hs_column.toml still uncommitted, which none of its benches read.
@@ -65,11 +67,11 @@ doc/design_review.rst keeps its ten cases with their fixes:
 | R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes | CI ec6a487 | met; the curve is the datasheet's delay-against-differential plot |
 | R3-2, a 100 mV supply step moved the forward bias out of its band | well decap in the SA's well with its gate on VDD (hs_column XDECAP) and the 0.4 pF VNW-VDD coupling; the wellbias bench steps VDD by 100 mV with 1 ns edges inside fbb_peak_v, and row well_forward_bias_low holds the lowest value to 0.25 V | highest 0.374 V (ff, 105 C); lowest 0.268 V (ss, -40 C) | CI ec6a487 | met |
 | R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI ec6a487; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
-| R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.5 mV worst (fs); mean less three sigma 99.1 mV over 50 samples at tt; at fs, 71.8 mV (not a row) | CI ec6a487; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
+| R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.3 mV worst (fs); mean less three sigma 98.3 mV over 50 samples at tt; at fs, 71.8 mV (not a row, before the flow's netlist) | CI 688ed5a; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
 | R3-5, the plan lagged the first cut | plan revised; datasheet plot of delay against differential in both modes | - | - | done |
-| R3-6, SAE = DLY AND CLK is a clock gate to static timing | flow/hs_ctrl.sdc declares the gate an exception (set_false_path from DLY, with its reason), gives PRE_N 0.15 pF and SAE 0.1 pF; bench flow takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) at its slow and fast corners with a 5 % derate | setup slack 0.124 ns, hold slack 0.799 ns, 0 routing violations | CI 1ada7d7 | met; the slice still simulates the hand-placed ip/hs_ctrl.spice, not the flow's netlist (signoff/pending, hs_ctrl/flow_netlist) |
-| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ, extracted (869.1 fJ at the first extraction) | CI ec6a487 | met, 7 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ |
-| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical; the model's fault (SA tail drawn at L=0.6, layout script and schematic together) fails the project row model_integration_fast, a fitted parameter held to its budget, while the refitted model still agrees; the logic's fault (MODE on CLK rise) fails logic_bench | faults 4 of 4 (habsense), 1 of 1 (hs_column) | CI 1ada7d7 | met |
+| R3-6, SAE = DLY AND CLK is a clock gate to static timing | flow/hs_ctrl.sdc declares the gate an exception (set_false_path from DLY, with its reason), gives PRE_N 0.15 pF and SAE 0.1 pF; bench flow takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) at its slow and fast corners with a 5 % derate | setup slack 0.524 ns, hold slack 0.467 ns, 0 routing violations; no clock tree (flow/pre_cts.tcl: CLK clocks two state cells) | CI 688ed5a | met; the slice and energy benches simulate the flow's netlist, ip/hs_ctrl.spice, which `signoff run` rebuilds and compares |
+| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 795.7 fJ, extracted, with the flow's netlist of the control logic (792.2 fJ with the hand-placed cells, CI ec6a487; 869.1 fJ at the first extraction) | CI 688ed5a | met, 4 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ; the datasheet splits it by block |
+| R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical; the model's fault (SA tail drawn at L=0.6, layout script and schematic together) fails the project row model_integration_fast, a fitted parameter held to its budget, while the refitted model still agrees; the logic's fault (MODE on CLK rise) fails logic_bench | faults 4 of 4 (habsense), 1 of 1 (hs_column) | CI 688ed5a | met |
 | R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI ec6a487 | done |
 | R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
 
@@ -112,11 +114,12 @@ below, so they are shown here.
   The model bench ran at all five corners; the logic and flow benches have no process corner
   (the flow times its own slow and fast corners). The crossing corners ran outside CI
   (doc/crossings.md).
-  - **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
-  .ends, .param and .include lines gives 9 C lines and 123 X lines; the X lines name only the project's own blocks and
-  sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and sky130_fd_sc_hd cells
-  (and2_1, and2_2, buf_2, buf_8, dfrtn_1, dlrtn_1, inv_2). The C lines are the nine estimated wire loads
-  in hs_slice, marked as such. No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 83a18a3.
+- **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
+  .ends, .param and .include lines gives 9 C lines and 128 X lines; the X lines name only the
+  project's own blocks and sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and
+  sky130_fd_sc_hd cells (and2_1, buf_8, dfrtn_1, dlxtp_1, dlygate4sd3_1, inv_4, nand2_1: the flow's
+  netlist of hs_ctrl). The C lines are the nine estimated wire loads in hs_slice, marked as such.
+  No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 688ed5a.
 - **Each script's figure comes from a simulation.** scripts/offset.py runs ngspice in pipe mode on
   $SIGNOFF_HEADER and $SIGNOFF_NETLIST, keeps one mismatch draw through the search (alterparam and
   reset), and logs every decision with OUTP and OUTN in command.log (each of the 50 CI samples has its
@@ -182,3 +185,7 @@ run, except the column, whose ngspice prints its own):
 
 The spec check of signoff/habsense.toml took 920 s, its faults 175 s; CI's wall time was 18 min on
 8 cores.
+
+CI 688ed5a, with the flow's netlist of the control logic in the slice and energy benches: the spec
+check of signoff/habsense.toml took 1098 s, its faults 273 s, and CI's wall time was 24 min on
+8 cores; both configurations SIGNOFF PASS.

@@ -17,8 +17,8 @@ port (11) and added two hold delay cells. Its edges are also later: PRE_N follow
 instead of 133 ps and SAE follows DLY by 292 ps instead of 233 ps, so the bitlines swing further
 before SAE; that share of the rise was not measured.
 
-Not fixed yet: ip/hs_ctrl.spice stays the hand-placed kit cells (the same function as
-rtl/hs_ctrl.sv), and signoff/pending keeps the row for the flow's netlist. To try: no clock tree
+Left open at first: ip/hs_ctrl.spice stayed the hand-placed kit cells (the same function as
+rtl/hs_ctrl.sv), and signoff/pending kept a row for the flow's netlist. What was to be tried: no clock tree
 for this block (the clock reaches two state cells and the PRE_N and SAE drivers), port buffers
 sized to the loads rather than buf_8 throughout, and the hand-placed block's drive on PRE_N and SAE.
 

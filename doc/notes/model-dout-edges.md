@@ -12,3 +12,12 @@ a single curve was fitted across both.
 Fix: each differential is read twice, DOUT rising then falling, and the model takes t_int and tau
 per mode and per edge (24 parameters, each term linear in temperature and supply). The worst error
 is now 1.5 % at tt and 0.98 to 2.52 % over the five corners (CI 1ada7d7).
+
+The same mixing stood in the datasheet's curve of sense delay against differential, drawn from
+the near-trip bench (benches/regen.sp), whose reads of 1, 5, 20 and 70 mV alternated DOUT's edge:
+the curve rose from 5 to 20 mV. Fix: scripts/make_regen.py reads each differential with both
+edges (the plan that the model bench already used, now shared), row regen_near_trip asks the
+1 mV read to resolve with both, and scripts/plots.py draws the slower edge. At tt, -40 C, fast
+mode, the bench now gives 0.792 / 0.721 ns (rising / falling) at 1 mV, 0.713 / 0.619 at 5 mV,
+0.641 / 0.543 at 20 mV and 0.584 / 0.485 at 70 mV (`signoff sim signoff/habsense.toml regen
+--corner tt --samples 0 -j 1` on the working tree after 688ed5a).
