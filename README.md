@@ -43,7 +43,7 @@ names its netlist and the run that made it.
 | sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 688ed5a |
 | offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 688ed5a |
 | correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 688ed5a |
-| 1 mV read right inside the SAE window, both modes | all | every corner, -40 and 105 C | all | column extracted | CI 688ed5a |
+| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI c407abe |
 | energy per read and column | 795.7 fJ | tt | 800 fJ | column extracted | CI 688ed5a |
 | read access | 1.727 ns | ss | 4.5 ns | column extracted | CI 688ed5a |
 | slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 688ed5a |
@@ -67,7 +67,10 @@ minutes. From that commit the slice and energy benches simulate the control logi
 builds it (no clock tree for its two state cells, buffers on the outputs only; ip/hs_ctrl.spice is
 the flow's netlist, and `signoff run` fails if it differs from the one it rebuilds); the energy
 per read rose from 792.2 fJ with the earlier hand-placed cells (CI 1ada7d7) to 795.7 fJ, and
-the datasheet splits it by block. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
+the datasheet splits it by block. CI c407abe, the same on commit c407abe, whose near-trip bench
+reads each differential with both DOUT edges, passed both configurations in 21 minutes with the
+locked limits compared (2 of 2 files equal; CI 688ed5a ran where there was no lock to compare), and
+every figure but the near-trip rows equal to CI 688ed5a's. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
 ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
 doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice, with the
 hand-placed control cells of that time). The datasheet (doc/datasheet.md) gives typical values

@@ -13,7 +13,9 @@ their schematics there, as the specification's well rows ask, and the control lo
 kit-cell netlist that the stock OpenROAD flow builds from rtl/hs_ctrl.sv, with estimated wire
 loads outside the drawn columns. Each table names its run: **CI 688ed5a** is `.ci/run` on a clean
 clone of commit 688ed5a, 2026-12-25 (`signoff run` on signoff/habsense.toml and
-signoff/hs_column.toml; SIGNOFF PASS on both).
+signoff/hs_column.toml; SIGNOFF PASS on both). **CI c407abe** is the same on commit c407abe,
+whose near-trip bench reads each differential with DOUT rising and falling; its figures equal
+CI 688ed5a's in every other row.
 
 ## Pins (hs_slice)
 
@@ -51,11 +53,13 @@ sf (1.62 V, -40 C), fs (1.62 V, 105 C); sense and well figures also at -40 and 1
 | sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners at -40 and 105 C | 0.451 ns | 0.599 / 0.706 ns (-40 / 105 C) | 0.990 ns (ss, 105 C) | 1.2 ns | column extracted | sense_delay_fast |
 | sense delay, low-power mode | as above | 0.452 ns | 0.600 / 0.708 ns | 0.993 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
 | offset, untrimmed, fast mode | 50 mismatch samples, tt | -22.2 mV | mean -0.91 mV, sigma 7.12 mV | +14.7 mV | sigma 8 mV (stretch 5, missed) | column extracted | offset_sigma |
-| read at 1 mV | both modes, all corners at -40 and 105 C | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
+| read at 1 mV | both modes, both DOUT edges, all corners at -40 and 105 C (CI c407abe) | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
 | read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.956 ns (ff) | 1.190 ns | 1.727 ns (ss) | 4.5 ns | column extracted | read_access |
 | differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 83.4 mV (fs) | 111.7 mV | | 70 mV | column extracted | slice_differential |
+| differential at SAE, delay-line bench | weak cell read right after a mux switch, EMA 0, the delay line with its real load | 85.3 mV (fs) | 115.0 mV; mean less 3 sigma 98.3 mV (50 samples, mismatch in delay line and cells) | | 70 mV | column extracted | sedelay_differential, sedelay_differential_3sigma |
 | energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 795.7 fJ | | 800 fJ | column extracted | energy_per_read |
 | forward bias VDD - VNW, fast mode | eight wells, -40 / 27 / 105 C | 0.284 V (ss, -40 C) | 0.303 / 0.320 / 0.332 V | 0.359 V (ff, 105 C) | 0.25 to 0.40 V | schematic | well_forward_bias |
+| forward bias under mismatch | 50 samples, tt, settled | 0.310 V | | 0.332 V | 0.25 to 0.40 V | schematic | well_forward_bias_mismatch |
 | highest forward bias | power-up with reset, switches, eight columns firing, 100 mV supply steps | | | 0.374 V (ff, 105 C) | 0.40 V | schematic | well_forward_bias_peak |
 | lowest forward bias once settled | reads, 2 uA load step, 100 mV supply steps with 1 ns edges | 0.268 V (ss, -40 C) | | | 0.25 V | schematic | well_forward_bias_low |
 | well settling, 10 mV | power-up (from the end of a 10 ns ramp), both mode switches | | 20.1 ns | 39.9 ns (sf, -40 C) | 100 ns (target 50 ns) | schematic | well_startup, well_startup_target |
@@ -69,8 +73,10 @@ Fast mode is hardly faster than low power in this design: 0.599 against 0.600 ns
 
 ## Plots
 
-Made by `python3 scripts/plots.py SPEC --label "CI 688ed5a"` on that run's spec folder (`make plots`
-does the same for the last run in build/); the layout plot by `make layout-png`:
+Made by `python3 scripts/plots.py SPEC --label "CI c407abe"` on that run's spec folder (`make plots`
+does the same for the last run in build/); the layout plot by `make layout-png`. The near-trip
+bench reads each differential with both DOUT edges, which differ by the output latch (about
+0.1 ns at tt, -40 C); the curve gives the slower:
 
 ![Sense delay against differential](img/delay_differential.png)
 

@@ -22,6 +22,8 @@ Runs named below:
   signoff/hs_column.toml SIGNOFF PASS.
 - **CI 688ed5a**: the same on commit 688ed5a, where the slice and energy benches simulate the
   control logic as the OpenROAD flow builds it (ip/hs_ctrl.spice, the flow's netlist).
+- **CI c407abe**: the same on commit c407abe, whose near-trip bench reads each differential with
+  both DOUT edges; every figure but the near-trip rows equals CI 688ed5a's (values.csv compared).
 - **crossings 31bcb6d**, **crossings de35967**: `make crossings` (scripts/crossings.py) on those
   commits; the second is doc/crossings.md. It ran with the drawings of the generator and the output
   latch, the column bench and hs_column.toml still uncommitted, which none of its benches read.
@@ -64,7 +66,7 @@ doc/design_review.rst keeps its ten cases with their fixes:
 
 | case | shown by | figure | run | status |
 |---|---|---|---|---|
-| R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes | CI ec6a487 | met; the curve is the datasheet's delay-against-differential plot |
+| R3-1, the latch barely regenerated near its trip point at the cold slow corners | lvt PMOS latch pair; regen bench reads 1, 5, 20 and 70 mV in both modes, each with DOUT rising and falling, with the generator on the well; row regen_near_trip | a 1 mV read gives the right DOUT inside its SAE window at every corner, -40 and 105 C, both modes, both edges | CI c407abe | met; the curve is the datasheet's delay-against-differential plot |
 | R3-2, a 100 mV supply step moved the forward bias out of its band | well decap in the SA's well with its gate on VDD (hs_column XDECAP) and the 0.4 pF VNW-VDD coupling; the wellbias bench steps VDD by 100 mV with 1 ns edges inside fbb_peak_v, and row well_forward_bias_low holds the lowest value to 0.25 V | highest 0.374 V (ff, 105 C); lowest 0.268 V (ss, -40 C) | CI ec6a487 | met |
 | R3-3, RST_N released during a fast ramp took the forward bias to 0.82 to 0.93 V | the wellbias bench powers up in 10 ns with reset held (row well_forward_bias_peak); README and datasheet state that RST_N is low while VDD ramps; the same bench with powerup_reset=0 | with reset: inside the 0.374 V peak above. Without reset: peak 0.316 (fs) to 0.374 V (ff), worst at 105 C, every corner | CI ec6a487; no-reset e1c754e | met with reset; without reset also under 0.40 V now that the decap follows VDD, but only the power-up with reset is held in CI |
 | R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.3 mV worst (fs); mean less three sigma 98.3 mV over 50 samples at tt; at fs, 71.8 mV (not a row, before the flow's netlist) | CI 688ed5a; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
@@ -188,4 +190,5 @@ The spec check of signoff/habsense.toml took 920 s, its faults 175 s; CI's wall 
 
 CI 688ed5a, with the flow's netlist of the control logic in the slice and energy benches: the spec
 check of signoff/habsense.toml took 1098 s, its faults 273 s, and CI's wall time was 24 min on
-8 cores; both configurations SIGNOFF PASS.
+8 cores; both configurations SIGNOFF PASS. CI c407abe: spec check 1026 s, faults 201 s, wall time
+21 min, SIGNOFF PASS on both with the locked limits compared.
