@@ -2,7 +2,8 @@
 """Datasheet plots of one read: its waveforms and its energy by block (tt, fast mode, 10 ns cycle).
 
 Runs the energy bench (benches/energy.sp) once more in ngspice, with the cells of a signoff run
-(CELLS: that run's cells.spice of bench energy, the extracted column among them) and with each
+(CELLS: that run's cells.spice of bench energy, the extracted column among them) under the model
+lines of that run's own deck (run.sp beside CELLS, up to its include of the cells), and with each
 block of the slice on its own ammeter: a copy of ip/hs_slice.spice, typed out under build/, puts
 the control, the delay line, the well-bias generator, the eight columns and the eight output
 latches each on a 0 V source from VDD. The measured read is the bench's (32 to 42 ns); its
@@ -29,7 +30,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "read_plots")
 IMG = os.path.join(ROOT, "doc", "img")
-LIBS = "{pdk}/sky130A/libs.tech/combined"
 START, STOP = 32.0, 42.0          # ns, the energy bench's measured read
 COLUMNS = 8
 # block of each instance of the slice, by the start of its name
@@ -71,8 +71,28 @@ def split_slice(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(pdk, cells, slice_path, data_path):
-    libs = LIBS.format(pdk=pdk)
+def run_header(cells):
+    """The model and corner lines of the signoff run that made CELLS: its run.sp up to the include
+    of cells.spice, less any .option line (this run sets its own)."""
+    path = os.path.join(os.path.dirname(cells), "run.sp")
+    if not os.path.exists(path):
+        raise PlotError(f"{path} is missing: CELLS must lie in a signoff run's folder")
+    header = []
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() == ".include cells.spice":
+                break
+            if not line.lower().startswith(".option"):
+                header.append(line.rstrip("\n"))
+        else:
+            raise PlotError(f"{path} does not include cells.spice")
+    if not any(line.startswith(".temp 27") for line in header) or not any(
+            line.startswith(".param vdd=1.8") for line in header):
+        raise PlotError(f"{path} is not a run at 27 C and 1.8 V")
+    return header
+
+
+def deck(header, cells, slice_path, data_path):
     with open(os.path.join(ROOT, "benches", "energy.sp")) as handle:
         bench = handle.read().splitlines()
     if not any(line.startswith(".include ../ip/hs_slice.spice") for line in bench):
@@ -87,26 +107,8 @@ def deck(pdk, cells, slice_path, data_path):
     measures = [f".meas tran q_{key} integ i(v.xs.va{key}) from={START:.3f}n to={STOP:.3f}n"
                 for _, key, _ in BLOCKS]
     saves = ".save " + " ".join([s for s, _ in SIGNALS] + [f"i(v.xs.va{key})" for _, key, _ in BLOCKS])
-    header = [
-        "Energy per read by block and a read's waveforms, from benches/energy.sp",
-        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-        ".param process_mc_factor=1", ".param mismatch_factor=1",
-        f".include {libs}/continuous/parameters_fet_tt.spice",
-        f".include {libs}/continuous/parameters_res_nom.spice",
-        f".include {libs}/continuous/parameters_cap_nom.spice",
-        f".include {libs}/continuous/models_global.spice",
-        f".include {libs}/continuous/models_fet.spice",
-        f".include {libs}/continuous/models_bjt.spice",
-        f".include {libs}/continuous/models_diodes.spice",
-        f".include {libs}/continuous/models_resistors.spice",
-        f".include {libs}/continuous/models_capacitors.spice",
-        f".include {libs}/corners/tt.spice",
-        f".include {libs}/corners/tt/specialized_cells.spice",
-        f".include {libs}/rescap/res_typical__cap_typical.spice",
-        f".include {libs}/rescap/res_typical__cap_typical__lin.spice",
-        ".temp 27", ".param vdd=1.8",
-        f".include {cells}",
-    ]
+    header = ["Energy per read by block and a read's waveforms, from benches/energy.sp"] + header[1:] + [
+        f".include {cells}"]
     control = [".control", "set num_threads=1", f"tran 20p {STOP:.3f}n",
                f"wrdata {data_path} " + " ".join(s for s, _ in SIGNALS), "quit", ".endc", ".end"]
     return "\n".join(header + body + [saves] + measures + control) + "\n"
@@ -179,10 +181,7 @@ def main(argv=None):
     parser.add_argument("cells", help="cells.spice of a signoff run's bench energy at tt")
     parser.add_argument("--label", default="own run", help="the run that made the cells")
     args = parser.parse_args(argv)
-    pdk = os.environ.get("PDK_ROOT")
     try:
-        if not pdk:
-            raise PlotError("PDK_ROOT is not set")
         if not os.path.exists(args.cells):
             raise PlotError(f"{args.cells} is missing")
         with open(args.cells) as handle:
@@ -201,7 +200,7 @@ def main(argv=None):
             handle.write(split)
         deck_path = os.path.join(BUILD, "read.sp")
         with open(deck_path, "w") as handle:
-            handle.write(deck(pdk, os.path.abspath(args.cells), slice_path, data_path))
+            handle.write(deck(run_header(args.cells), os.path.abspath(args.cells), slice_path, data_path))
         program = os.environ.get("HS_NGSPICE", "ngspice")
         run = subprocess.run([program, "-b", deck_path], capture_output=True, text=True, cwd=BUILD,
                              env=dict(os.environ, OMP_NUM_THREADS="1"))

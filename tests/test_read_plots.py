@@ -36,3 +36,25 @@ def test_a_missing_measure_fails():
         read_plots.measures(log)
     values = read_plots.measures(log + "q_lat               =   2.18456e-13 from=  3.2e-08 to=  4.2e-08\n")
     assert values["q_lat"] == pytest.approx(2.18456e-13)
+
+
+def test_header_is_the_signoff_runs_own(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.include /kit/corners/tt.spice\n"
+                                     ".option seed=1\n.temp 27\n.param vdd=1.8\n.include cells.spice\n"
+                                     "XS a b hs_slice\n")
+    header = read_plots.run_header(str(tmp_path / "cells.spice"))
+    assert header == ["* run at tt, 1.8 V, 27 C", ".include /kit/corners/tt.spice", ".temp 27",
+                      ".param vdd=1.8"]
+
+
+def test_a_run_without_its_deck_or_at_another_corner_is_refused(tmp_path):
+    cells = str(tmp_path / "cells.spice")
+    with pytest.raises(read_plots.PlotError, match="run.sp is missing"):
+        read_plots.run_header(cells)
+    (tmp_path / "run.sp").write_text("* run at ss\n.temp -40\n.param vdd=1.62\n.include cells.spice\n")
+    with pytest.raises(read_plots.PlotError, match="27 C and 1.8 V"):
+        read_plots.run_header(cells)
+    (tmp_path / "run.sp").write_text("* run at tt\n.temp 27\n.param vdd=1.8\n")
+    with pytest.raises(read_plots.PlotError, match="does not include cells.spice"):
+        read_plots.run_header(cells)

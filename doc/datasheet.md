@@ -156,7 +156,8 @@ holds the 1 mV delay; it knows nothing of offset, so a read under the offset is 
 
 Sense delay against temperature and supply, from the model's defaults (`make model-sweep`, which
 writes doc/model_sweep.csv beside the plot; the model's sweep, not new transistor runs; the
-slower of DOUT's two edges):
+slower of DOUT's two edges). The defaults are the tt fit of commit c1052c4, as the plot's title
+says; `make model-sweep` on commit 4ce8f6a wrote the same doc/model_sweep.csv:
 
 ![Sense delay against temperature and supply, model](img/model_sweep.png)
 
