@@ -192,3 +192,28 @@ CI 688ed5a, with the flow's netlist of the control logic in the slice and energy
 check of signoff/habsense.toml took 1098 s, its faults 273 s, and CI's wall time was 24 min on
 8 cores; both configurations SIGNOFF PASS. CI c407abe: spec check 1026 s, faults 201 s, wall time
 21 min, SIGNOFF PASS on both with the locked limits compared.
+
+Every bench in CI 4b6be42 (`.ci/run` on a clean clone of commit 4b6be42 under /tmp, where there is
+no lock to compare; SIGNOFF PASS on both configurations, spec check 1124 s, faults 226 s, wall time
+23 min on 8 cores, while a model bench at tt and the read plots ran beside it, one thread each).
+ngspice's own elapsed time where its log prints one, else the span of the run folder's file times;
+one thread a run:
+
+| bench | runs in CI | time a run |
+|---|---|---|
+| slice | 5 corners | 303 to 330 s (ngspice's own) |
+| energy | tt | 129 s (ngspice's own) |
+| sense_fast | 65 (corners and temperatures, 50 samples at tt) | 10.1 to 25.0 s (ngspice's own) |
+| sense_lp | 65 | 9.7 to 28.2 s (ngspice's own) |
+| sedelay | 55 (5 corners, 50 samples at tt) | 7.2 to 16.0 s (ngspice's own) |
+| regen | 10 (both DOUT edges at each differential since c407abe) | 8.3 to 10.1 s (ngspice's own) |
+| wellbias | 65 | 43.1 to 63.4 s |
+| offset | 50 samples | 3.1 to 5.0 s |
+| model | 5 corners | 59.1 to 67.2 s |
+| logic | 1 | 0.5 s |
+| flow | 1 | 59 s (plus one run of `make flow` before `signoff run`, which the rebuilt check needs) |
+| column (hs_column.toml) | 5 corners | 12.0 to 13.1 s (ngspice's own) |
+
+The slice and energy runs are longer than in CI 83a18a3 (225 to 246 s, 89 s): the control logic
+is now the flow's 14 kit cells with their buf_8 outputs rather than the hand-placed cells, and
+the runs shared the machine as said above; the two were not separated.
