@@ -568,23 +568,26 @@ set height [expr {$wellH1 + 0.64}]
 
 # ---------------------------------------------------------------- supply straps
 # VDD: up both edges alike, so that the two halves of the SA see the same supply metal;
-# narrower past the bitline vias of the mux and precharge.
+# narrower past the bitline vias of the mux and precharge. The straps start at the bottom
+# edge, where the output latch under the column meets them. Every via pad keeps 0.07 um
+# from the side, so that two abutted columns keep metal2's 0.14 um spacing.
 set yVddTop [expr {$yTapF + 0.5}]
-foreach {x xn} [list $xStrapL 0.14 $xStrapR [expr {$width - 0.14}]] {
-    vwire $x $yDecap $yVddTop 0.28
+foreach {x xn xv} [list $xStrapL 0.14 0.2 $xStrapR [expr {$width - 0.14}] [expr {$width - 0.2}]] {
+    vwire $x 0 $yVddTop 0.28
     vwire $xn $yVddTop $yTapH 0.14
     foreach y [list $yVddA $yVddB $yTapC] { via1 $x $y }
-    via1 $xn $yTapH
+    via1 $xv $yTapH
 }
 via1 $xStrapR $yDecap
 
 # VSS: a metal3 sheet over the whole SA, under the metal4 bitlines, so that the bitlines
 # (pair 0 both on the left) couple to ground rather than to one side of the SA. It opens
 # round the input crossovers, joined past their ends, and drops to the p taps on the axis.
-# Gaps of 0.4 um to the crossovers' via pads; 0.15 um in from the sides.
+# Gaps of 0.4 um to the crossovers' via pads. The sheet runs to both sides, so that it
+# joins the next column's; their crossover pads sit 0.55 um in from the sides.
 set gap 0.4
-set xS0 0.15
-set xS1 [expr {$width - 0.15}]
+set xS0 0
+set xS1 $width
 set yP0 [expr {$yLinkP - 0.365 - $gap}]
 set yP1 [expr {$yLinkP + 0.365 + $gap}]
 set yN0 [expr {$yLinkN - 0.365 - $gap}]
@@ -598,8 +601,13 @@ foreach y [list $yTapA $yTapB $yTapF] { via1 2.5 $y; via2 2.5 $y }
 foreach x [list 0.65 [expr {$width - 0.65}]] { via1 $x $yTapE; via2 $x $yTapE }
 
 # ---------------------------------------------------------------- bitlines
+# from the top edge down to the lowest via of each line, the mux NMOS's
+set yLastVia(BL0) [expr {$yS0 + $rMuxN}]
+set yLastVia(BLB0) [expr {$yS0 + $rMuxN}]
+set yLastVia(BL1) [expr {$yS1 + $rMuxN}]
+set yLastVia(BLB1) [expr {$yS1 + $rMuxN}]
 dict for {net x} $bitline {
-    rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+    rect m4 [expr {$x - 0.15}] [expr {$yLastVia($net) - 0.165}] [expr {$x + 0.15}] $height
     pin $net m4 [expr {$x - 0.15}] [expr {$height - 0.3}] [expr {$x + 0.15}] $height
 }
 
