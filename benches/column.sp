@@ -70,7 +70,7 @@ XOFF1L bl1 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 
 XOFF1R blb1 0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=240
 
 * lump the rest of 250 fF a bitline
-.param clump=187f
+.param clump=172f
 CBL0 bl0 0 {clump}
 CBLB0 blb0 0 {clump}
 CBL1 bl1 0 {clump}

@@ -91,7 +91,7 @@ XC15_1 0 bl1 blb1 vdd 0 hs_bitcell
 XR1 bl1 blb1 vdd 0 0 hs_rows240
 
 * lumped bitline capacitance: 250 fF less the drawn cells, the 240 rows, precharge and mux
-.param clump=195f
+.param clump=191f
 CBL0 bl0 0 {clump}
 CBLB0 blb0 0 {clump}
 CBL1 bl1 0 {clump}

@@ -79,8 +79,8 @@ XROWS7A bl0_7 blb0_7 0 vdd 0 hs_rows240
 XROWS7B bl1_7 blb1_7 vdd 0 0 hs_rows240
 
 * lump the rest of 250 fF a bitline
-* The rows, precharge, mux and SA input add about 50 fF: cbl_ff checks the total.
-.param clump=187f
+* The rows and the extracted column add about 78 fF at tt: cbl_ff checks the total.
+.param clump=172f
 CBL0_0 bl0_0 0 {clump}
 CBLB0_0 blb0_0 0 {clump}
 CBL1_0 bl1_0 0 {clump}

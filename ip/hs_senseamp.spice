@@ -20,7 +20,8 @@
 * 1.2 ns limit, over the plan's 0.9 ns target (0.83 ns on the schematic with 4 um fingers)
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* input pair, written as its drawn fingers (ABBA, each unit two fingers on a shared drain) because
+* input pair, written as its drawn fingers (a cross-quad: two rows, AABB over BBAA, each pair of
+* like fingers on a shared drain, an off dummy at each row end) because
 * the kit scales each device's mismatch by its own size: eight 2/0.15 fingers gave 7.4 mV offset
 * sigma where one 16/0.15 device gave 5.2 mV; four 4/0.15 fingers gave 6.2 mV (R3-10), schematic.
 * 3 um fingers, not 4: drawn and extracted, the 4 um pair read at 820 fJ, over the 800 fJ limit;

@@ -103,7 +103,7 @@ def deck(cycles=CYCLES, en_fall=EN_FALL, tag_of=regen_tag,
     # bitlines and the column
     lines += ["", "* leak the other 240 rows: BL faces stored ones, BLB stored zeros",
               "XROWSA bl0 blb0 vdd 0 0 hs_rows240", "XROWSB bl1 blb1 vdd 0 0 hs_rows240",
-              "", "* lump the rest of 250 fF a bitline", ".param clump=187f"]
+              "", "* lump the rest of 250 fF a bitline", ".param clump=172f"]
     lines += [f"C{net.upper()} {net} 0 {{clump}}" for net in ("bl0", "blb0", "bl1", "blb1")]
     lines += ["", "XCOL bl0 blb0 bl1 blb1 pre_n s0 s0_n s1 s1_n sae outp outn vnw vdd 0 hs_column",
               "XLAT outn outp dout doutb vdd 0 hs_outlatch", "CDOUT dout 0 10f", "",

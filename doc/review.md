@@ -75,7 +75,7 @@ doc/design_review.rst keeps its ten cases with their fixes:
 | R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 795.7 fJ, extracted, with the flow's netlist of the control logic (792.2 fJ with the hand-placed cells, CI ec6a487; 869.1 fJ at the first extraction) | CI 688ed5a | met, 4 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ; the datasheet splits it by block |
 | R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical; the model's fault (SA tail drawn at L=0.6, layout script and schematic together) fails the project row model_integration_fast, a fitted parameter held to its budget, while the refitted model still agrees; the logic's fault (MODE on CLK rise) fails logic_bench | faults 4 of 4 (habsense), 1 of 1 (hs_column) | CI 688ed5a | met |
 | R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI ec6a487 | done |
-| R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (two ABBA rows, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
+| R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (a cross-quad of two rows, AABB over BBAA, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
 
 Also asked by the issue that drew the column:
 - hs_column passes DRC (KLayout and Magic), LVS and extraction: 5.00 x 42.63 um, 213.15 um2
