@@ -193,7 +193,7 @@ def stimulus(cycles, with_writes):
     # lumped bitline capacitance
     lines += ["* lumped bitline capacitance: 250 fF less the drawn cells, the 240 rows, precharge,",
               "* mux and write driver junctions (cbl_ff shows the total)",
-              ".param clump=196f"]
+              ".param clump=197f"]
     for pair in range(PAIRS):
         lines.append(f"CBL{pair} bl{pair} 0 {{clump}}")
         lines.append(f"CBLB{pair} blb{pair} 0 {{clump}}")

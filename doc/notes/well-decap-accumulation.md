@@ -24,3 +24,11 @@ at -40, 27 and 105 C it gives fbb_peak_v of 0.377 V at most (ff, 105 C), settle_
 most (sf, -40 C), against the 50 ns target, and fbb_min_v of 0.269 V at least (ss, -40 C). A 4/9
 device held the peak to 0.368 V but took 55.3 ns to settle at sf, -40 C. These runs used a copy
 of the configuration naming a copy of hs_column with each size.
+
+Correction: the committed column never took the 4/7 device. XDECAP has been 4/5 since it became a
+PMOS (commit 55aad07), and the 4/7 runs above were made on copies of the configuration. The
+generator changed afterwards (shorter mirror and the G-to-X clamp, well-switch-overshoot-res.md),
+and with it the 4/5 decap holds every well row: in CI 688ed5a the highest forward bias was 0.374 V
+(ff, 105 C), the lowest 0.268 V (ss, -40 C) and the slowest settling 39.9 ns (sf, -40 C), against
+0.40 V, 0.25 V and the 50 ns target. The 0.410 V peak of the symptom belongs to the generator
+before that change. hs_column keeps 4/5, and its comment gives these figures.
