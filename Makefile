@@ -28,6 +28,11 @@ signoff: layout flow
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# each bench's run time and CPU minutes in the last signoff run of every configuration
+.PHONY: run-times
+run-times:
+	$(PYTHON) scripts/run_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
 # datasheet plots from the last signoff run (RUN names it in the plots)
 RUN ?= signoff run
 plots:
@@ -63,10 +68,11 @@ noise-estimate:
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs 2
 
-# layouts from their Magic scripts: build/layout/CELL.gds for each drawn cell
+# layouts from their Magic scripts: build/layout/CELL.gds for each drawn cell, the eight-column
+# array last, from the column and latch just drawn
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := hs_column hs_outlatch hs_wellbias
+LAYOUTS := hs_column hs_outlatch hs_wellbias hs_columns8
 layout:
 	@for cell in $(LAYOUTS); do \
 	  rm -f build/layout/$$cell.gds; \

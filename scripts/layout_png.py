@@ -1,4 +1,4 @@
-"""Layout plot of the sense column"""
+"""Layout plot of a drawn cell"""
 
 import argparse
 import sys
