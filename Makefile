@@ -80,6 +80,9 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
 	done
 
-# layout plot for the datasheet: doc/img/layout.png
+# layout plots for the datasheet: the column (doc/img/layout.png) and the eight-column array
+# with its latches (doc/img/layout_array.png)
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/hs_column.gds doc/img/layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/hs_columns8.gds doc/img/layout_array.png \
+	  --title "hs_columns8, generated from layout/hs_columns8.tcl"
