@@ -219,6 +219,6 @@ R3-10 came from a second reading of the revised plan against the parts that foll
        more offset than the single wide device of the schematic.
      - low
      - Every matched pair is written as its drawn fingers, one instance a finger; the input pair
-       is four 3/0.15 fingers a side in a cross-quad (AABB over BBAA) with an off dummy at each row end, and the
-       offset is re-budgeted.
+       is four 3/0.15 fingers a side in a cross-quad (AABB over BBAA) with an off dummy at each
+       row end, and the offset is re-budgeted.
      - row offset_sigma, extracted
