@@ -1,13 +1,12 @@
-# Output latch layout: two input inverters and a NOR set-reset latch (ip/hs_outlatch.spice)
+# Output latch layout
 
-# device sizes: kind, W, L (um), fingers; one diffusion per entry, its fingers in series or sharing
-# the middle strip
+# device sizes: kind, W, L (um)
 array set size {
-    norp  {sky130_fd_pr__pfet_01v8 1.5  0.15 4}
-    invp  {sky130_fd_pr__pfet_01v8 0.84 0.15 2}
-    norn  {sky130_fd_pr__nfet_01v8 0.65 0.15 2}
-    fbn   {sky130_fd_pr__nfet_01v8 0.42 0.15 2}
-    invn  {sky130_fd_pr__nfet_01v8 0.42 0.15 2}
+    norp  {sky130_fd_pr__pfet_01v8 1.5  0.15}
+    invp  {sky130_fd_pr__pfet_01v8 0.84 0.15}
+    norn  {sky130_fd_pr__nfet_01v8 0.65 0.15}
+    fbn   {sky130_fd_pr__nfet_01v8 0.42 0.15}
+    invn  {sky130_fd_pr__nfet_01v8 0.42 0.15}
 }
 
 set root [pwd]
@@ -18,24 +17,107 @@ drc off
 load hs_outlatch -silent
 box 0 0 0 0
 
-# finger pitch; the generator stretches gates under 0.185 um
-proc pitch {name} {
-    set half [expr {max([L $name], 0.185) / 2.0}]
-    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
-    expr {2.0 * $half + 0.29}
+# ---------------------------------------------------------------- floorplan
+# The latch tiles under the sense column at its 5 um pitch, so it is drawn as a mirror image
+# about x = 2.5: the set side left, the reset side right, SN and RN on the same wires. PMOS row
+# at the bottom, NMOS row at the top next to the column's p-substrate, and between them a channel
+# of four metal1 tracks (Q, QB, S and R, SN and RN from the bottom). Every gate runs straight
+# across the channel and is contacted on its own track; drains reach the tracks on metal2.
+#
+#   x      0.5   0.74   0.98 | 1.54  1.78  2.02  2.26  2.5   2.74  2.98  3.22  3.46 | 4.02  4.26   4.5
+#   PMOS   VDD   [SN]   S    | QB    [Q]   QBM   [S]   VDD   [R]   QM    [QB]  Q    | R     [RN]   VDD
+#   NMOS   VSS   [SN]   S    | VSS   [Q]   QB    [S]   VSS   [R]   Q     [QB]  VSS  | R     [RN]   VSS
+#
+# The devices are drawn directly rather than generated, because one NMOS diffusion carries both
+# the 0.42 um feedback devices and the 0.65 um NOR inputs.
+set width 5.0
+set xA [expr {$width / 2.0}]
+
+# set the finger pitch: 0.15 um gate, 0.08 um to a 0.17 um contact on each side
+set p 0.48
+set half 0.145
+
+# name the middle diffusion's strips and gates
+set xs(-2) [expr {$xA - 2 * $p}]
+set xs(-1) [expr {$xA - $p}]
+set xs(0)  $xA
+set xs(1)  [expr {$xA + $p}]
+set xs(2)  [expr {$xA + 2 * $p}]
+set gQ  [expr {$xA - 1.5 * $p}]
+set gS  [expr {$xA - 0.5 * $p}]
+set gR  [expr {$xA + 0.5 * $p}]
+set gQB [expr {$xA + 1.5 * $p}]
+set xMid0 [expr {$xs(-2) - $half}]
+set xMid1 [expr {$xs(2) + $half}]
+
+# place the inverters 0.27 um beyond, one finger each, output strip inwards
+set xS   [expr {$xMid0 - 0.27 - $half}]
+set gSN  [expr {$xS - $p / 2.0}]
+set xVL  [expr {$xS - $p}]
+set xR   [expr {$width - $xS}]
+set gRN  [expr {$width - $gSN}]
+set xVR  [expr {$width - $xVL}]
+set xInvL0 [expr {$xVL - $half}]
+set xInvL1 [expr {$xS + $half}]
+set xInvR0 [expr {$width - $xInvL1}]
+set xInvR1 [expr {$width - $xInvL0}]
+
+# set the ports at the top edge, where the column's OUTN, OUTP and VDD straps end
+set xSN0 1.27
+set xSN1 1.57
+set xRN0 [expr {$width - $xSN1}]
+set xRN1 [expr {$width - $xSN0}]
+set xSN [expr {($xSN0 + $xSN1) / 2.0}]
+set xRN [expr {$width - $xSN}]
+set xStrap 0.21
+
+# y, from the bottom: VDD rail under the well, PMOS row, channel, NMOS row, VSS tap.
+# The well starts 0.64 um up, for the spacing to whatever lies below. Gate contacts keep
+# 0.235 um from the PMOS diffusion (0.11 um to its p implant) and 0.19 um from the NMOS one.
+set yRailD 0.32
+set yWell0 0.64
+set yP0 [expr {$yWell0 + 0.18}]
+set yP1 [expr {$yP0 + [W norp]}]
+set yInvP0 [expr {$yP1 - [W invp]}]
+set yWell1 [expr {$yP1 + 0.18}]
+set yTrack(Q)  [expr {$yP1 + 0.32}]
+set yTrack(QB) [expr {$yTrack(Q) + 0.4}]
+set yTrack(SR) [expr {$yTrack(QB) + 0.4}]
+set yTrack(SN) [expr {$yTrack(SR) + 0.4}]
+set yN0 [expr {$yTrack(SN) + 0.275}]
+set yNarrow [expr {$yN0 + [W fbn]}]
+set yN1 [expr {$yN0 + [W norn]}]
+set yTapS [expr {$yN1 + 0.27 + 0.205}]
+
+# end 0.13 um over the tap: Magic reads the GDS back with a p-well grown that far round it, and
+# the array abuts the cell by that outline
+set height [expr {$yTapS + 0.205 + 0.13}]
+
+# via landings on the strips: near the channel end of each row
+set yViaP [expr {$yP1 - 0.2}]
+set yViaN [expr {$yN0 + [W fbn] / 2.0}]
+
+# ---------------------------------------------------------------- helpers
+# a gate line on poly (x centre)
+proc vpoly {x y1 y2} { rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2 }
+
+# a source or drain contact column on its diffusion strip, local interconnect over it
+proc sdcon {type x y0 y1} {
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y1 + 0.02}]
+    rect $type [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
 }
 
-# a gate contact on a track: poly, licon, li, mcon, metal1
-proc gcon {x y} {
+# a gate contact on a track: poly, licon, li (along x or y), mcon, metal1
+proc gcon {x y {along x}} {
     at poly $x $y 0.27 0.33
+    if {$along eq "x"} { at li $x $y 0.33 0.17 } else { at li $x $y 0.17 0.34 }
     at pc $x $y 0.17 0.17
-    at li $x $y 0.17 0.34
     at mcon $x $y 0.17 0.17
     at m1 $x $y 0.29 0.23
 }
 
-# a gate line on poly (x centre)
-proc vpoly {x y1 y2} { rect poly [expr {$x - 0.075}] [expr {min($y1, $y2)}] [expr {$x + 0.075}] [expr {max($y1, $y2)}] }
+# a via from a contact strip up to metal2
+proc stripvia {x y} { at mcon $x $y 0.17 0.17; via1 $x $y }
 
 # vertical wire on metal2 (x centre)
 proc vwire {x y1 y2 {w 0.14}} { rect m2 [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}] }
@@ -43,197 +125,126 @@ proc vwire {x y1 y2 {w 0.14}} { rect m2 [expr {$x - $w / 2.0}] [expr {min($y1, $
 # horizontal track on metal1 (y centre)
 proc track {y x1 x2 {h 0.23}} { rect m1 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}] }
 
-# generated device cells, one per size. Gate contacts get no metal (viagate 0), so that metal1
-# passes over them; the source and drain strips keep theirs.
-proc devcell {name} {
-    set key [lrange $::size($name) 0 3]
-    if {![info exists ::cells($key)]} {
-        set ::cells($key) [magic::gencell_makecell sky130::[kind $name] \
-            w [W $name] l [L $name] nf [fingers $name] guard 0 viagate 0]
-        load hs_outlatch
-    }
-    return $::cells($key)
+# ---------------------------------------------------------------- well and PMOS row
+rect nwell 0 $yWell0 $width $yWell1
+rect pdiff $xMid0 $yP0 $xMid1 $yP1
+rect pdiff $xInvL0 $yInvP0 $xInvL1 $yP1
+rect pdiff $xInvR0 $yInvP0 $xInvR1 $yP1
+foreach x [list $xs(-2) $xs(0) $xs(2)] { sdcon pdc $x $yP0 $yP1 }
+foreach x [list $xVL $xS $xR $xVR] { sdcon pdc $x $yInvP0 $yP1 }
+
+# fill the corners under the inverters with n-taps, 0.27 um from both diffusions
+set yTapN1 [expr {$yInvP0 - 0.27}]
+set xTapN1 [expr {$xMid0 - 0.27}]
+foreach {x0 x1} [list 0.32 $xTapN1 [expr {$width - $xTapN1}] [expr {$width - 0.32}]] {
+    rect nsd $x0 $yP0 $x1 $yTapN1
+    rect li [expr {$x0 + 0.06}] [expr {$yP0 + 0.11}] [expr {$x1 - 0.06}] [expr {$yTapN1 - 0.11}]
+    rect nsc [expr {$x0 + 0.12}] [expr {$yP0 + 0.11}] [expr {$x1 - 0.12}] [expr {$yTapN1 - 0.11}]
 }
 
-# place a device with its middle strip at (x, y). Under 0.26 um of gate the generator puts the poly
-# contacts of alternate fingers on alternate sides, so the cell is symmetric about its middle.
-proc device {name x y} {
-    set cell [devcell $name]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
+# ---------------------------------------------------------------- NMOS row
+# The middle diffusion is 0.42 um wide, 0.65 um between 0.25 um outside the S and R gates. The
+# QB and Q strips are contacted on their narrow part only.
+set xWide0 [expr {$gS - 0.075 - 0.25}]
+set xWide1 [expr {$gR + 0.075 + 0.25}]
+rect ndiff $xMid0 $yN0 $xMid1 $yNarrow
+rect ndiff $xWide0 $yN0 $xWide1 $yN1
+rect ndiff $xInvL0 $yN0 $xInvL1 [expr {$yN0 + [W invn]}]
+rect ndiff $xInvR0 $yN0 $xInvR1 [expr {$yN0 + [W invn]}]
+foreach x [list $xs(-2) $xs(-1) $xs(1) $xs(2) $xVL $xS $xR $xVR] { sdcon ndc $x $yN0 $yNarrow }
+sdcon ndc $xs(0) $yN0 $yN1
 
-# the VSS tap strip, psd, with its metal1 across the whole width
-proc tap {y} {
-    rect psd 0.32 [expr {$y - 0.205}] [expr {$::width - 0.32}] [expr {$y + 0.205}]
-    rect li 0.38 [expr {$y - 0.085}] [expr {$::width - 0.38}] [expr {$y + 0.085}]
-    rect m1 0 [expr {$y - 0.165}] $::width [expr {$y + 0.165}]
-    rect psc 0.44 [expr {$y - 0.085}] [expr {$::width - 0.44}] [expr {$y + 0.085}]
-    rect mcon 0.47 [expr {$y - 0.085}] [expr {$::width - 0.47}] [expr {$y + 0.085}]
-}
+# ---------------------------------------------------------------- gates
+# Each runs from its PMOS to its NMOS with 0.13 um of poly past both diffusions.
+vpoly $gSN [expr {$yInvP0 - 0.13}] [expr {$yN0 + [W invn] + 0.13}]
+vpoly $gRN [expr {$yInvP0 - 0.13}] [expr {$yN0 + [W invn] + 0.13}]
+vpoly $gQ  [expr {$yP0 - 0.13}] [expr {$yNarrow + 0.13}]
+vpoly $gQB [expr {$yP0 - 0.13}] [expr {$yNarrow + 0.13}]
+vpoly $gS  [expr {$yP0 - 0.13}] [expr {$yN1 + 0.13}]
+vpoly $gR  [expr {$yP0 - 0.13}] [expr {$yN1 + 0.13}]
 
-# ---------------------------------------------------------------- floorplan
-# PMOS row over NMOS row, the VDD rail on top and a VSS tap strip at the bottom; between the
-# rows a channel of four metal1 tracks (QB, S, R, Q from the top). Gates run down or up to their
-# track on poly and are contacted there; drains drop to their track on metal2.
-#
-# PMOS, one diffusion each:
-#   norp  QB [Q] QBM [S] VDD [R] QM [QB] Q    both NOR stacks around one VDD strip
-#   invp  S [SN] VDD [RN] R                   both input inverters around one VDD strip
-# NMOS, one diffusion per width:
-#   fbn   Q [QB] VSS [Q] QB                   the 0.42 um feedback pair
-#   norn  QB [S] VSS [R] Q                    the 0.65 um input pair of the NORs, gates under norp's
-#   invn  S [SN] VSS [RN] R                   under invp, so SN and RN run straight down on poly
-set p [pitch norp]
-set pitchInv [pitch invp]
-if {$p != [pitch norn] || $p != [pitch fbn] || $pitchInv != [pitch invn]} {
-    error "the rows need one finger pitch"
-}
-# end strips of two diffusions: 0.145 um of diffusion beyond each, 0.27 um between
-set gapStrips [expr {2 * 0.145 + 0.27}]
-
-# x: everything from the middle strip of norp (VDD over VSS of norn); fbn left of norn, the
-# inverters right of norp
-set margin 0.3
-set xNor [expr {$margin + 0.145 + 2 * $p + $gapStrips + $p}]
-set xFb [expr {$xNor - $p - $gapStrips - $p}]
-set xInv [expr {$xNor + 2 * $p + $gapStrips + $pitchInv}]
-set width [expr {$xInv + $pitchInv + 0.145 + $margin}]
-
-# strips and gates by net
-set xQBp   [expr {$xNor - 2 * $p}]
-set gQp    [expr {$xNor - 1.5 * $p}]
-set gS     [expr {$xNor - 0.5 * $p}]
-set gR     [expr {$xNor + 0.5 * $p}]
-set gQBp   [expr {$xNor + 1.5 * $p}]
-set xQp    [expr {$xNor + 2 * $p}]
-set xQfb   [expr {$xFb - $p}]
-set gQBfb  [expr {$xFb - 0.5 * $p}]
-set gQfb   [expr {$xFb + 0.5 * $p}]
-set xQBfb  [expr {$xFb + $p}]
-set xQBn   [expr {$xNor - $p}]
-set xQn    [expr {$xNor + $p}]
-set xS     [expr {$xInv - $pitchInv}]
-set gSN    [expr {$xInv - 0.5 * $pitchInv}]
-set gRN    [expr {$xInv + 0.5 * $pitchInv}]
-set xR     [expr {$xInv + $pitchInv}]
-
-# y: VSS tap, NMOS row (centres aligned), channel, PMOS row (centres aligned), VDD rail.
-# 0.525 um from a tap's centre to a generated gate contact's; 0.54 um from a row's gate contacts to
-# the nearest track, for the poly spacing between the two contacts of neighbouring gates; tracks
-# 0.4 um apart for the via pads.
-set yTapS [expr {0.205 + 0.125}]
-set yN [expr {$yTapS + 0.525 + [padreach norn]}]
-set yBandN [expr {$yN + [padreach norn]}]
-set yTrackQ  [expr {$yBandN + 0.54}]
-set yTrackR  [expr {$yTrackQ + 0.4}]
-set yTrackS  [expr {$yTrackR + 0.4}]
-set yTrackQB [expr {$yTrackS + 0.4}]
-set yBandP [expr {$yTrackQB + 0.54}]
-set yP [expr {$yBandP + [padreach norp]}]
-# the VDD rail runs over norp's far-side gate contacts, clear of its strips' metal1; the n-well
-# ends where the generator's does
-set yRailD [expr {$yP + [W norp] / 2.0 + 0.14 + 0.165}]
-set height [expr {$yP + [padreach norp] + 0.18}]
-
-# ---------------------------------------------------------------- devices
-device norp $xNor $yP
-device invp $xInv $yP
-device fbn  $xFb  $yN
-device norn $xNor $yN
-device invn $xInv $yN
-
-# gate ends on the channel side: 0.13 um of poly past the diffusion
-proc pend {name y} { expr {$y + ([pmos $name] ? -1 : 1) * ([W $name] / 2.0 + 0.13)} }
+# contact them on their tracks; S and R take their li along y, 0.48 um apart
+gcon $gQ $yTrack(Q)
+gcon $gQB $yTrack(QB)
+gcon $gS $yTrack(SR) y
+gcon $gR $yTrack(SR) y
+gcon $gSN $yTrack(SN)
+gcon $gRN $yTrack(SN)
 
 # ---------------------------------------------------------------- supplies
-tap $yTapS
-pin VSS m1 0 [expr {$yTapS - 0.165}] $width [expr {$yTapS + 0.165}]
-rect nwell 0 [expr {$yP - [padreach norp] - 0.18}] $width $height
+# VDD: the source strips down to the rail on local interconnect, through the n-taps
+set yRailLi [expr {$yRailD - 0.085}]
+foreach x [list $xVL $xs(0) $xVR] y [list $yInvP0 $yP0 $yInvP0] {
+    rect li [expr {$x - 0.085}] $yRailLi [expr {$x + 0.085}] $y
+    at mcon $x $yRailD 0.17 0.17
+}
 rect m1 0 [expr {$yRailD - 0.165}] $width [expr {$yRailD + 0.165}]
 pin VDD m1 0 [expr {$yRailD - 0.165}] $width [expr {$yRailD + 0.165}]
 
-# the n-tap fills the PMOS row left of norp, which the wider NMOS row leaves free (0.27 um to
-# norp's diffusion), and reaches the rail on metal1
-set xTap0 0.32
-set xTap1 [expr {$xQBp - 0.145 - 0.27}]
-set yTap0 [expr {$yP - [W norp] / 2.0}]
-set yTap1 [expr {$yP + [W norp] / 2.0}]
-rect nsd $xTap0 $yTap0 $xTap1 $yTap1
-rect nsc [expr {$xTap0 + 0.12}] [expr {$yTap0 + 0.12}] [expr {$xTap1 - 0.12}] [expr {$yTap1 - 0.12}]
-rect li [expr {$xTap0 + 0.12}] [expr {$yTap0 + 0.06}] [expr {$xTap1 - 0.12}] [expr {$yTap1 - 0.06}]
-rect mcon [expr {$xTap0 + 0.12}] [expr {$yTap0 + 0.15}] [expr {$xTap1 - 0.12}] [expr {$yTap1 - 0.15}]
-rect m1 [expr {$xTap0 + 0.09}] [expr {$yTap0 + 0.12}] [expr {$xTap1 - 0.09}] $yRailD
+# VSS: a p-tap strip over the NMOS row, the source strips up to it on local interconnect
+rect psd 0.32 [expr {$yTapS - 0.205}] [expr {$width - 0.32}] [expr {$yTapS + 0.205}]
+rect li 0.38 [expr {$yTapS - 0.085}] [expr {$width - 0.38}] [expr {$yTapS + 0.085}]
+rect psc 0.44 [expr {$yTapS - 0.085}] [expr {$width - 0.44}] [expr {$yTapS + 0.085}]
+rect mcon 0.47 [expr {$yTapS - 0.085}] [expr {$width - 0.47}] [expr {$yTapS + 0.085}]
+rect m1 0 [expr {$yTapS - 0.165}] $width [expr {$yTapS + 0.165}]
+pin VSS m1 0 [expr {$yTapS - 0.165}] $width [expr {$yTapS + 0.165}]
+foreach x [list $xVL $xs(-2) $xs(0) $xs(2) $xVR] {
+    set y [expr {$x == $xs(0) ? $yN1 : $yNarrow}]
+    rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $yTapS
+}
 
-# the middle strips run straight out to their rail on metal1, over the far-side gate contacts,
-# which carry local interconnect only
-foreach x [list $xNor $xInv] { rect m1 [expr {$x - 0.115}] $yP [expr {$x + 0.115}] $yRailD }
-foreach x [list $xFb $xNor $xInv] { rect m1 [expr {$x - 0.115}] $yTapS [expr {$x + 0.115}] $yN }
+# VDD straps up both sides to the top edge, where the column's start
+foreach x [list $xStrap [expr {$width - $xStrap}]] {
+    vwire $x [expr {$yRailD - 0.16}] $height 0.28
+    via1 $x $yRailD
+}
 
-# ---------------------------------------------------------------- gates
-# S and R: norp's middle fingers straight down to norn's, contacted on their tracks
-vpoly $gS [pend norp $yP] [pend norn $yN]
-gcon $gS $yTrackS
-vpoly $gR [pend norp $yP] [pend norn $yN]
-gcon $gR $yTrackR
-
-# SN and RN: invp's fingers straight down to invn's; each contacted on the QB track's line, right
-# of its end, with its metal1 stretched outwards for the port
-vpoly $gSN [pend invp $yP] [pend invn $yN]
-vpoly $gRN [pend invp $yP] [pend invn $yN]
-gcon $gSN $yTrackQB
-gcon $gRN $yTrackQB
-track $yTrackQB [expr {$gSN - 0.56}] [expr {$gSN + 0.145}]
-track $yTrackQB [expr {$gRN - 0.145}] [expr {$gRN + 0.46}]
-pin SN m1 [expr {$gSN - 0.56}] [expr {$yTrackQB - 0.115}] [expr {$gSN + 0.145}] [expr {$yTrackQB + 0.115}]
-pin RN m1 [expr {$gRN - 0.145}] [expr {$yTrackQB - 0.115}] [expr {$gRN + 0.46}] [expr {$yTrackQB + 0.115}]
-
-# the cross-coupled gates: norp's outer fingers down, fbn's up, to the track of their net
-vpoly $gQp [pend norp $yP] $yTrackQ
-vpoly $gQBp [pend norp $yP] $yTrackQB
-vpoly $gQfb [pend fbn $yN] $yTrackQ
-vpoly $gQBfb [pend fbn $yN] $yTrackQB
-gcon $gQp $yTrackQ
-gcon $gQfb $yTrackQ
-gcon $gQBp $yTrackQB
-gcon $gQBfb $yTrackQB
+# VSS sheet on metal3 along the top edge, where the column's starts, down to the tap rail
+set yM3 [expr {$yTapS - 0.2}]
+rect m3 0 $yM3 $width $height
+via1x $xA $yTapS
+at m2 $xA $yTapS 0.28 0.37
+at via2 $xA $yTapS 0.28 0.28
 
 # ---------------------------------------------------------------- drains
-# S and R: one metal2 line from invp's strip to invn's, a via onto their track on the way
-foreach x [list $xS $xR] y [list $yTrackS $yTrackR] {
-    via1 $x $yP
-    via1 $x $yN
-    vwire $x $yN $yP
-    via1x $x $y
+# S and R: one metal2 line from the PMOS strip to the NMOS one, onto their track on the way
+foreach x [list $xS $xR] {
+    stripvia $x $yViaP
+    stripvia $x $yViaN
+    vwire $x $yViaP $yViaN
+    via1x $x $yTrack(SR)
 }
+track $yTrack(SR) [expr {$xS - 0.16}] [expr {$gS + 0.145}]
+track $yTrack(SR) [expr {$gR - 0.145}] [expr {$xR + 0.16}]
 
-# QB: norp's left strip sits 80 nm right of fbn's right one, so one wide metal2 line takes both
-via1 $xQBp $yP
-via1 $xQBfb $yN
-rect m2 [expr {$xQBfb - 0.07}] $yN [expr {$xQBp + 0.07}] $yP
-set xQBtie [expr {($xQBp + $xQBfb) / 2.0}]
-via1x $xQBtie $yTrackQB
-via1 $xQBn $yN
-vwire $xQBn $yN $yTrackQB
-via1x $xQBn $yTrackQB
+# QB: up from its PMOS strip, down from its NMOS strip, across to the QB gates
+stripvia $xs(-2) $yViaP
+vwire $xs(-2) $yViaP $yTrack(QB)
+via1x $xs(-2) $yTrack(QB)
+stripvia $xs(-1) $yViaN
+vwire $xs(-1) $yViaN $yTrack(QB)
+via1x $xs(-1) $yTrack(QB)
+track $yTrack(QB) [expr {$xs(-2) - 0.16}] [expr {$gQB + 0.145}]
+pin QB m1 [expr {$xs(-2) - 0.16}] [expr {$yTrack(QB) - 0.115}] [expr {$gQB + 0.145}] [expr {$yTrack(QB) + 0.115}]
 
-# Q: norp's right strip down, norn's and fbn's outer strips up
-via1 $xQp $yP
-vwire $xQp $yP $yTrackQ
-via1x $xQp $yTrackQ
-foreach x [list $xQn $xQfb] {
-    via1 $x $yN
-    vwire $x $yN $yTrackQ
-    via1x $x $yTrackQ
+# Q: the same, mirrored; its PMOS strip's line carries on down to the bottom edge as DOUT
+stripvia $xs(2) $yViaP
+vwire $xs(2) 0 $yTrack(Q)
+via1x $xs(2) $yTrack(Q)
+stripvia $xs(1) $yViaN
+vwire $xs(1) $yViaN $yTrack(Q)
+via1x $xs(1) $yTrack(Q)
+track $yTrack(Q) [expr {$gQ - 0.145}] [expr {$xs(2) + 0.16}]
+pin Q m2 [expr {$xs(2) - 0.07}] 0 [expr {$xs(2) + 0.07}] 0.3
+
+# ---------------------------------------------------------------- inputs
+# SN and RN: down from the top edge at the column's OUTN and OUTP, onto their track to the gates
+foreach {net x0 x1 x g} [list SN $xSN0 $xSN1 $xSN $gSN RN $xRN0 $xRN1 $xRN $gRN] {
+    rect m2 $x0 [expr {$yTrack(SN) - 0.16}] $x1 $height
+    via1x $x $yTrack(SN)
+    track $yTrack(SN) [expr {min($x, $g) - 0.16}] [expr {max($x, $g) + 0.16}]
+    pin $net m2 $x0 [expr {$height - 0.3}] $x1 $height
 }
-
-# ---------------------------------------------------------------- tracks
-track $yTrackQB [expr {$gQBfb - 0.145}] [expr {$gQBp + 0.145}]
-track $yTrackS [expr {$gS - 0.145}] [expr {$xS + 0.16}]
-track $yTrackR [expr {$gR - 0.145}] [expr {$xR + 0.16}]
-track $yTrackQ [expr {$xQfb - 0.16}] [expr {$xQp + 0.16}]
-pin QB m1 [expr {$gQBfb - 0.145}] [expr {$yTrackQB - 0.115}] [expr {$gQBp + 0.145}] [expr {$yTrackQB + 0.115}]
-pin Q m1 [expr {$xQfb - 0.16}] [expr {$yTrackQ - 0.115}] [expr {$xQp + 0.16}] [expr {$yTrackQ + 0.115}]
 
 # ---------------------------------------------------------------- output
 puts [format "hs_outlatch: %.3f x %.3f um, %.2f um2" $width $height [expr {$width * $height}]]
