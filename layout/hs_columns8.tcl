@@ -14,21 +14,18 @@ gds readonly true
 gds read hs_column.gds
 gds read hs_outlatch.gds
 
-# bounding box and port rectangles of a drawn cell
-# (a fresh box after each load: the old one belongs to the last cell's window)
-proc bbox {cell} {
-    load $cell
-    box 0 0 0 0
-    select top cell
-    return [box values]
-}
+# port rectangle of a drawn cell (a fresh box after each load: the old one belongs to the
+# last cell's window)
 proc portbox {cell name} {
     load $cell
     box 0 0 0 0
     findlabel $name
     return [box values]
 }
-set latchTop [lindex [bbox hs_outlatch] 3]
+
+# The latch's top edge is the top of its SN pin. Its outline as read back is not: Magic grows a
+# p-well round every p-tap and NMOS diffusion on reading, which can reach past the drawn edge.
+set latchTop [lindex [portbox hs_outlatch SN] 3]
 foreach net {BL0 BLB0 BL1 BLB1 PRE_N S0 S0_N S1 S1_N SAE VNW VDD VSS} {
     set colPort($net) [portbox hs_column $net]
 }
