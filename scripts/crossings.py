@@ -37,6 +37,7 @@ PASSIVE_BENCHES = {"wellbias"}
 BENCHES = ["sense_fast", "sense_lp", "wellbias", "slice", "sedelay", "regen"]
 SKIPPED = {
     "offset": "mismatch only: its rows are judged over 50 samples at tt",
+    "wellbias_mismatch": "mismatch only: its row is judged over 50 samples at tt",
     "energy": "its row names the typical corner alone",
 }
 
