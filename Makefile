@@ -80,6 +80,11 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
 	done
 
+# metal density of the drawn cells over their outlines (the datasheet's layout section)
+.PHONY: density
+density: layout
+	$(PYTHON) scripts/layout_density.py $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
 # layout plots for the datasheet: the column (doc/img/layout.png) and the eight-column array
 # with its latches (doc/img/layout_array.png)
 layout-png: layout

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before and after its first revision. Each review worked
+The plan was reviewed twice by reading, before and after its first revision, and the design
+twice more once built: after the first cut and after the column was drawn. Each review worked
 concrete cases through the plan and reported only faults it could show. The tables below keep each
 failing case, its severity, the fix, and the bench or row that covers it. The status of each fix, with
 its figures and runs, is kept in the project's review table (doc/review.md).
@@ -222,3 +223,53 @@ R3-10 came from a second reading of the revised plan against the parts that foll
        is four 3/0.15 fingers a side in a cross-quad (AABB over BBAA) with an off dummy at each
        row end, and the offset is re-budgeted.
      - row offset_sigma, extracted
+
+Review of the drawn column
+--------------------------
+
+Held after the specification's table stood on the drawn column, by reading its netlists, layout
+scripts and benches, and by runs outside CI: other mismatch draws, an energy split by ammeter and
+eight columns abutted. The cases below are the ones about the column as an array and about CI's
+budget; R4-1 to R4-3 (offset and energy margin, what fast mode buys) and F4-1 to F4-4 (the flash
+mode) belong to the work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-4
+     - Eight columns abutted at 5.00 um failed DRC 42 times: the top tap's via1 brought its
+       metal2 to 0.01 um of the cell edge, and the VSS sheet on metal3 stopped 0.15 um short of
+       each side. The output latch was 5.37 um wide with its n-well at its top edge, so it could
+       not sit under its column. The bitlines ran about 31 um past their last via, and the SA's
+       comments called its cross-quad input pair ABBA.
+     - high
+     - The column's vias keep 0.07 um from the sides, the sheet runs to both sides, and the VDD
+       straps start at the bottom edge. The latch is redrawn at 5.00 um and meets the column by
+       abutment. The bitline tracks stop at the mux's via. layout/hs_columns8.tcl places eight
+       columns and their latches at the pitch. The comments are corrected, and the well decap's
+       note now gives the 4/5 device that the column carries and holds.
+     - signoff/hs_columns8.toml: DRC, LVS, rows columns8_correct_read and columns8_sense_delay;
+       fault columns8_vss_sheet_short_of_sides
+   * - R4-5
+     - With the extracted column the sense benches carried about 270 fF a bitline, 8 % over the
+       specification's 250 fF.
+     - low
+     - The benches' lumped capacitance is trimmed for the extracted column (172 fF in the sense,
+       column and near-trip benches, 191 fF in the delay-line bench, 197 fF in the slice and
+       energy benches).
+     - rows sense_fast_bitline and sense_lp_bitline, 250 fF +- 5 %
+   * - F4-5
+     - The planned flash benches, a flash slice and 150 offset samples would add 57 to 122
+       CPU-minutes to the 130 to 160 of today, so CI would pass its 120 minutes on a 2-core
+       machine and not land.
+     - medium
+     - CI is held to 200 CPU-minutes. The well generator's mismatch row runs on a short deck of
+       its own instead of the whole well bench. Each bench's CPU minutes stand in the review
+       table (`make run-times`), and `.ci/run` prints its own CPU time.
+     - the review table's run times; the CPU time that `.ci/run` prints
