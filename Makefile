@@ -90,4 +90,4 @@ density: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/hs_column.gds doc/img/layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/hs_columns8.gds doc/img/layout_array.png \
-	  --title "hs_columns8, generated from layout/hs_columns8.tcl"
+	  --width 900 --title "hs_columns8, generated from layout/hs_columns8.tcl"

@@ -34,49 +34,53 @@ row that names it simulates its Magic extraction. The well-bias generator and th
 drawn too (layout/hs_wellbias.tcl, layout/hs_outlatch.tcl) and run extracted in the column bench;
 in the read path's benches they and the delay line stay schematic, as the specification's well
 rows ask, the control logic is the kit-cell netlist that the OpenROAD flow builds from
-rtl/hs_ctrl.sv, and wire loads outside the drawn columns are estimates. Each figure
-names its netlist and the run that made it.
+rtl/hs_ctrl.sv, and wire loads outside the drawn columns are estimates. Eight columns with a latch
+under each abut at the 5.00 um pitch into hs_columns8 (layout/hs_columns8.tcl), which has its own
+configuration and bench and is simulated extracted. Each figure names its netlist and the run that
+made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.990 ns | ss, 105 C | 1.2 ns | column extracted | CI 688ed5a |
-| sense delay, low power | 0.993 ns | ss, 105 C | 1.6 ns | column extracted | CI 688ed5a |
-| offset sigma, 50 samples | 7.12 mV (mean -0.91 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 688ed5a |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 688ed5a |
-| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI c407abe |
-| energy per read and column | 795.7 fJ | tt | 800 fJ | column extracted | CI 688ed5a |
-| read access | 1.727 ns | ss | 4.5 ns | column extracted | CI 688ed5a |
-| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 688ed5a |
-| least differential at SAE, slice | 83.4 mV | fs | 70 mV | column extracted | CI 688ed5a |
-| differential at SAE, delay-line bench | 85.3 mV (fs); 98.3 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 688ed5a |
-| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 688ed5a |
-| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 688ed5a |
-| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 688ed5a |
-| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 688ed5a |
-| well settling | 39.9 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 688ed5a |
-| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 688ed5a |
-| model against transistors, sense delay | 2.52 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 688ed5a |
-| model's integration time, fast mode, at 27 C and 1.8 V | 0.528 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 688ed5a |
-| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 688ed5a |
-| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.524 ns, 0.467 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI 688ed5a |
-| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_wellbias 2247.4 um2, hs_outlatch 35.8 um2 | - | - | layout | CI 688ed5a |
+| sense delay, fast mode | 0.988 ns | ss, 105 C | 1.2 ns | column extracted | CI 14f5d31 |
+| sense delay, low power | 0.992 ns | ss, 105 C | 1.6 ns | column extracted | CI 14f5d31 |
+| offset sigma, 50 samples | 7.10 mV (mean -0.92 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 14f5d31 |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 14f5d31 |
+| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI 14f5d31 |
+| energy per read and column | 795.4 fJ | tt | 800 fJ | column extracted | CI 14f5d31 |
+| read access | 1.725 ns | ss | 4.5 ns | column extracted | CI 14f5d31 |
+| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 14f5d31 |
+| least differential at SAE, slice | 85.3 mV | fs | 70 mV | column extracted | CI 14f5d31 |
+| differential at SAE, delay-line bench | 88.8 mV (fs); 102.5 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 14f5d31 |
+| bitline total, sense benches | 243.8 to 256.4 fF | fs, 105 C | 237.5 to 262.5 fF (project row) | column extracted | CI 14f5d31 |
+| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 14f5d31 |
+| eight-column array, correct reads at 70 mV, both modes | all eight columns | every corner | all (project row) | array and generator extracted | CI 14f5d31 |
+| eight-column array, sense delay | 0.999 ns | ss | 1.2 ns (project row) | array and generator extracted | CI 14f5d31 |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 14f5d31 |
+| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 14f5d31 |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 14f5d31 |
+| well settling | 40.0 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 14f5d31 |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 14f5d31 |
+| model against transistors, sense delay | 2.77 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 14f5d31 |
+| model's integration time, fast mode, at 27 C and 1.8 V | 0.527 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 14f5d31 |
+| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 14f5d31 |
+| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.524 ns, 0.467 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI 14f5d31 |
+| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_outlatch 27.88 um2 (5.00 um wide), hs_columns8 1928.2 um2, hs_wellbias 2247.4 um2 | - | - | layout | CI 14f5d31 |
 
-CI 688ed5a is `.ci/run` on a clean clone of commit 688ed5a (2026-12-25), which ran `signoff run`
-whole on signoff/habsense.toml and signoff/hs_column.toml: SIGNOFF PASS on both, in 24
-minutes. From that commit the slice and energy benches simulate the control logic as the flow
-builds it (no clock tree for its two state cells, buffers on the outputs only; ip/hs_ctrl.spice is
-the flow's netlist, and `signoff run` fails if it differs from the one it rebuilds); the energy
-per read rose from 792.2 fJ with the earlier hand-placed cells (CI 1ada7d7) to 795.7 fJ, and
-the datasheet splits it by block. CI c407abe, the same on commit c407abe, whose near-trip bench
-reads each differential with both DOUT edges, passed both configurations in 21 minutes with the
-locked limits compared (2 of 2 files equal; CI 688ed5a ran where there was no lock to compare), and
-every figure but the near-trip rows equal to CI 688ed5a's. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
+CI 14f5d31 is `.ci/run` on a clean clone of commit 14f5d31 (2026-12-25) with an empty HOME, which
+ran `signoff run` whole on signoff/habsense.toml, signoff/hs_column.toml and
+signoff/hs_columns8.toml: SIGNOFF PASS on all three with the locked limits compared, in 19 minutes
+on 8 cores and 117.7 CPU-minutes in all (the CPU time that `.ci/run` prints). Every bench's CPU
+minutes are in doc/review.md. Against the earlier runs (CI 688ed5a, CI c407abe) the sense benches'
+bitlines are trimmed to 250 fF with the extracted column, the bitline tracks stop at their last
+via, and the well generator's mismatch row runs on a short deck of its own; the figures moved by
+a few picoseconds and millivolts. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
 ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
-doc/crossings.md: 78 of 78 results met (run on de35967, the same column and slice, with the
-hand-placed control cells of that time). The datasheet (doc/datasheet.md) gives typical values
-and plots; doc/review.md answers the design reviews case by case.
+doc/crossings.md: 78 of 78 results met, run on de35967 with the hand-placed control cells of that
+time. They were not run again for the array or the trimmed bitlines. The datasheet
+(doc/datasheet.md) gives typical values and plots; doc/review.md answers the design reviews case
+by case.
 
-What is open stands in signoff/pending: the offset stretch row, 7.12 mV against 5 mV (CI 688ed5a;
+What is open stands in signoff/pending: the offset stretch row, 7.10 mV against 5 mV (CI 14f5d31;
 the 8 mV limit is met), after the attempts of doc/notes/sa-offset-attempts.md.
 
 ## Using the slice
@@ -117,8 +121,11 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
   each mode and the access time.
 - `make test` runs the Python tests and `signoff run` on every configuration in signoff/.
 - `make plots` redraws the datasheet's plots from the last `signoff run` (name the run with RUN="...").
-- `make layout` draws the three drawn blocks into build/layout/; `make layout-png` redraws the
-  column's plot.
+- `make layout` draws the three drawn blocks and the eight-column array into build/layout/;
+  `make layout-png` redraws the column's and the array's plots, and `make density` prints the
+  metal density of each drawn cell.
+- `make run-times` gives each bench's run time and CPU minutes in the last `signoff run` of every
+  configuration (`.ci/run` prints it, with its own CPU time).
 - `make logic` runs the control logic's self-checking bench and reset test in Icarus.
 - `make flow` takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) and prints its
   slacks and routing violations; the final netlist lands in build/flow/hs_ctrl_final.v and, as
@@ -137,14 +144,14 @@ PATH. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is si
 
 | folder | contents |
 |---|---|
-| ip/ | the IP's blocks, one subcircuit a file, and the slice level ip/hs_slice.spice |
+| ip/ | the IP's blocks, one subcircuit a file, the eight-column array ip/hs_columns8.spice and the slice level ip/hs_slice.spice |
 | array/ | bench cells: own 6T bitcell, the weak cell, the lumped 240 rows, a write driver |
-| benches/ | ngspice decks; slice.sp and energy.sp are generated by scripts/make_benches.py, regen.sp by scripts/make_regen.py |
-| scripts/ | the offset bisection, the bench generators, the model fit (model_bench.py), the logic bench, the flow script, the slice report, the crossing-corner runner and the datasheet, read and layout plots |
+| benches/ | ngspice decks; slice.sp and energy.sp are generated by scripts/make_benches.py, regen.sp by scripts/make_regen.py, columns8.sp by scripts/make_columns8.py |
+| scripts/ | the offset bisection, the bench generators, the model fit (model_bench.py), the logic bench, the flow script, the slice report, the crossing-corner runner, the run times, the layout density and the datasheet, read and layout plots |
 | model/ | hs_sense.sv, the real-number model of the sense column (sense delay against differential, mode, supply and temperature) |
 | rtl/ | hs_ctrl.sv, the control logic in synthesisable SystemVerilog |
 | flow/ | hs_ctrl.sdc, the control logic's constraints for the OpenROAD flow, and pre_cts.tcl, which keeps the flow from building a clock tree for it |
-| signoff/ | the sign-off configurations (habsense.toml for the read path, hs_column.toml for the drawn column), the specification's locked limits and the pending list |
-| layout/ | Magic scripts that draw the sense column (hs_column.tcl), the well-bias generator (hs_wellbias.tcl) and the output latch (hs_outlatch.tcl) from the kit's device generators (`make layout`; no GDS is committed) |
+| signoff/ | the sign-off configurations (habsense.toml for the read path, hs_column.toml for the drawn column, hs_columns8.toml for the eight-column array), the specification's locked limits and the pending list |
+| layout/ | Magic scripts that draw the sense column (hs_column.tcl) and the well-bias generator (hs_wellbias.tcl) from the kit's device generators, the output latch (hs_outlatch.tcl) shape by shape, and place eight columns and latches into the array (hs_columns8.tcl) (`make layout`; no GDS is committed) |
 | tests/ | Python tests of the scripts, their inputs (tests/cases/), the logic's Icarus benches (tests/logic/) and the planted faults (tests/faults/) |
 | doc/ | the datasheet with its plots (doc/img/), the design review (design_review.rst), the review table (review.md), the crossing-corner table (crossings.md) and notes on design failures (doc/notes/) |

@@ -24,6 +24,9 @@ Runs named below:
   control logic as the OpenROAD flow builds it (ip/hs_ctrl.spice, the flow's netlist).
 - **CI c407abe**: the same on commit c407abe, whose near-trip bench reads each differential with
   both DOUT edges; every figure but the near-trip rows equals CI 688ed5a's (values.csv compared).
+- **CI 14f5d31**: `.ci/run` on a clean clone of commit 14f5d31 with an empty HOME, 2026-12-25:
+  `signoff run` whole on signoff/habsense.toml, signoff/hs_column.toml and signoff/hs_columns8.toml,
+  SIGNOFF PASS on all three with the locked limits compared, on an otherwise idle 8-core machine.
 - **crossings 31bcb6d**, **crossings de35967**: `make crossings` (scripts/crossings.py) on those
   commits; the second is doc/crossings.md. It ran with the drawings of the generator and the output
   latch, the column bench and hs_column.toml still uncommitted, which none of its benches read.
@@ -89,6 +92,18 @@ Also asked by the issue that drew the column:
 - Forward bias under mismatch: row well_forward_bias_mismatch, 0.310 to 0.332 V over 50 samples at
   tt (CI ec6a487).
 
+## The review of the drawn column (R4)
+
+doc/design_review.rst keeps the cases of this review that concern the column as an array and CI's
+budget. R4-1 to R4-3 (offset and energy margin, the gain of fast mode) and F4-1 to F4-4 (the flash
+mode) are not built yet; their figures stand in the rows above and in the datasheet as they are.
+
+| case | shown by | figure | run | status |
+|---|---|---|---|---|
+| R4-4, eight columns did not abut, the latch did not fit under its column, dead bitline metal, the cross-quad called ABBA | signoff/hs_columns8.toml: DRC (KLayout and Magic) and LVS of eight columns and their latches abutted at 5.00 um; rows columns8_correct_read and columns8_sense_delay on the extracted array; fault columns8_vss_sheet_short_of_sides; extraction of the column's bitlines (doc/notes/layout-array-abutment.md) | DRC and LVS pass, hs_columns8 1928.2 um2 (40.00 x 48.21 um); every read of all eight columns right at every corner, sense delay 0.598 (ff) to 0.999 ns (ss); the fault is caught by m3.3cd (14 places); bitline wiring 3.3 to 3.9 fF a line, from 8.8 to 11.1 | CI 14f5d31 | met. hs_outlatch is 5.00 x 5.575 um under its column; the comments in hs_senseamp and hs_column.tcl call the pair a cross-quad; the well decap's note and comment give the 4/5 device, which holds the well rows (0.374 V peak, 0.268 V least, 40.0 ns settling) |
+| R4-5, the sense benches carried 270 fF a bitline | rows sense_fast_bitline and sense_lp_bitline (doc/notes/bench-bitline-total.md) | 243.8 (sf, -40 C) to 256.4 fF (fs, 105 C); tt 249.6 / 250.3 fF at -40 / 105 C; column bench 244.1 to 256.6 fF, array bench 244.0 to 256.6 fF, slice 250.1 fF and delay-line bench 250.1 fF at tt | CI 14f5d31; slice and sedelay at tt by `signoff sim` on a5b680c | met |
+| F4-5, the planned work would pass CI's 120 minutes on a 2-core machine | the CPU time that `.ci/run` prints; each bench's CPU minutes below (`make run-times`); the well generator's mismatch row on its own short deck (benches/wellbias_mismatch.sp), which gives the full bench's fbb_v to seven digits on each sample compared | 117.7 CPU-minutes for the whole of CI (115.2 user, 2.5 system), against about 143 before; wellbias with its mismatch row 20.7 CPU-minutes, from about 49 | CI 14f5d31 | met for the work built so far: 82 CPU-minutes are left under 200 for the margin, flash and slice work |
+
 ## Findings from the runs
 
 Found by simulation after the review; the plan itself (its architecture and budgets) is not the
@@ -103,25 +118,25 @@ project's to change, so each stands here with what it needs.
 | F-5, the plan's forward-bias slope and spread targets are missed while the limit holds | wellbias at -40, 27, 105 C | +0.18 mV/K at tt; ff 28 mV over tt at 27 C | CI af09c05 | open against the plan's targets only (DR-11) |
 | F-6, the drawn column's wiring pushed the energy per read over the limit (869 fJ) | energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ after three changes | CI ec6a487 | fixed |
 | F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run by hand, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; slice least differential 102.0 mV at ff, 83.8 mV at fs, no errors (CI ec6a487) |
-| F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI ec6a487 | noted: the lumped rows stand for the array, the column's load comes on top, which makes the reads harder, not easier |
+| F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI ec6a487 | fixed (R4-5): each bench's lumped capacitance is trimmed so that the line totals 250 fF with the extracted column; sense benches 243.8 to 256.4 fF (CI 14f5d31) |
 
 ## What kind "models" does not check
 
 signoff's kind "models" judges each row's figure as printed. It does not check the three things
 below, so they are shown here.
 
-- **Every corner ran.** spec/values.csv of CI 83a18a3 holds 423 figures: tt 250, ss 43, ff 43, sf 43, fs 44. Every row
+- **Every corner ran.** spec/values.csv of CI 14f5d31 holds 442 figures: tt 252, ss 47, ff 47, sf 48, fs 48. Every row
   with a bench ran at all five corners (sense and well rows also at their temperatures), except
   energy_per_read, function_typical (tt by the specification) and the mismatch rows (50 samples at tt).
   The model bench ran at all five corners; the logic and flow benches have no process corner
   (the flow times its own slow and fast corners). The crossing corners ran outside CI
   (doc/crossings.md).
 - **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
-  .ends, .param and .include lines gives 9 C lines and 128 X lines; the X lines name only the
+  .ends, .param and .include lines gives 9 C lines and 144 X lines; the X lines name only the
   project's own blocks and sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and
   sky130_fd_sc_hd cells (and2_1, buf_8, dfrtn_1, dlxtp_1, dlygate4sd3_1, inv_4, nand2_1: the flow's
   netlist of hs_ctrl). The C lines are the nine estimated wire loads in hs_slice, marked as such.
-  No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 688ed5a.
+  No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 14f5d31.
 - **Each script's figure comes from a simulation.** scripts/offset.py runs ngspice in pipe mode on
   $SIGNOFF_HEADER and $SIGNOFF_NETLIST, keeps one mismatch draw through the search (alterparam and
   reset), and logs every decision with OUTP and OUTN in command.log (each of the 50 CI samples has its
@@ -217,3 +232,32 @@ one thread a run:
 The slice and energy runs are longer than in CI 83a18a3 (225 to 246 s, 89 s): the control logic
 is now the flow's 14 kit cells with their buf_8 outputs rather than the hand-placed cells, and
 the runs shared the machine as said above; the two were not separated.
+
+Every bench in CI 14f5d31, from `make run-times` on that run's folders: ngspice's own elapsed
+time where its log prints one, else the span of the run folder's file times (offset, wellbias,
+wellbias_mismatch, logic, flow). One thread a run, on an otherwise idle 8-core machine; a run's
+time is its CPU time to within the few percent that waiting on the disk adds.
+
+| bench | configuration | runs in CI | time a run | CPU minutes |
+|---|---|---|---|---|
+| slice | habsense | 5 corners | 259.1 to 308.9 s | 24.2 |
+| sense_fast | habsense | 65 (corners and temperatures, 50 samples at tt) | 11.9 to 21.9 s | 16.0 |
+| wellbias | habsense | 15 (corners and temperatures) | 56.6 to 68.4 s | 15.5 |
+| sense_lp | habsense | 65 | 11.7 to 20.8 s | 14.7 |
+| sedelay | habsense | 55 (5 corners, 50 samples at tt) | 8.6 to 12.7 s | 9.4 |
+| model | habsense | 5 corners | 67.2 to 77.8 s | 6.2 |
+| wellbias_mismatch | habsense | 50 samples at tt | 5.4 to 8.3 s | 5.2 |
+| offset | habsense | 50 samples at tt | 4.6 to 6.9 s | 4.3 |
+| columns8 | hs_columns8 | 5 corners | 44.7 to 50.8 s | 3.9 |
+| energy | habsense | tt | 117.3 s | 2.0 |
+| regen | habsense | 10 (corners and temperatures) | 9.5 to 11.2 s | 1.7 |
+| flow | habsense | 1 | 57.9 s (and one more run of `make flow` before `signoff run`) | 1.0 |
+| column | hs_column | 5 corners | 12.3 to 12.6 s | 1.0 |
+| logic | habsense | 1 | 0.2 s | 0.0 |
+| faults: column_unresolved_read (slice), sa_tail_drawn_long (model), sedelay_starving_too_wide (sedelay), ctrl_mode_on_clk_rise (logic) | habsense | 1, 5, 5, 1 | - | 3.8, 5.7, 0.9, 0.0 |
+
+The benches add up to 115.4 CPU-minutes, faults included; DRC, LVS and extraction of the drawn
+cells take under 20 s of wall time a configuration. The whole of `.ci/run` took 117.7 CPU-minutes
+(115.2 user, 2.5 system: bash's `times` at its end, which counts everything it ran) and 19 minutes
+of wall time on 8 cores. On a 2-core machine that is at least 59 minutes, inside CI's 120. The
+well bench's mismatch row took about 49 CPU-minutes of the 143 before it moved to its short deck.
