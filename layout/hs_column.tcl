@@ -250,8 +250,9 @@ rect m1 [expr {$width - $xTailS - 0.1}] [expr {$yTail - [W tail] / 2.0}] [expr {
 # Fingers up to 2.3 um wide: one diffusion of 2n + 2 fingers, turned so that they
 # stack upwards, paired ABBA with shared drains, a dummy at each end tied to TAIL.
 # Wider fingers: a cross-quad, two rows of four, AABB along the first and BBAA along the
-# second, each like pair on a shared drain, a dummy at each end, off, its gate and outer strip on VSS so that it adds no
-# junction or gate to TAIL (the outer strips reach the tap below or above their row).
+# second, each like pair on a shared drain, a dummy at each end, off, its gate and outer
+# strip on VSS so that it adds no junction or gate to TAIL (the outer strips reach the
+# tap below or above their row).
 # The generator puts the poly contacts of alternate fingers on alternate sides. The
 # contact strips carry only local interconnect, so that XN, XP and TAIL do not couple
 # along full metal1 strips.
