@@ -69,8 +69,9 @@ made it.
 CI 14f5d31 is `.ci/run` on a clean clone of commit 14f5d31 (2026-12-25) with an empty HOME, which
 ran `signoff run` whole on signoff/habsense.toml, signoff/hs_column.toml and
 signoff/hs_columns8.toml: SIGNOFF PASS on all three with the locked limits compared, in 19 minutes
-on 8 cores and 117.7 CPU-minutes in all (the CPU time that `.ci/run` prints). Every bench's CPU
-minutes are in doc/review.md. Against the earlier runs (CI 688ed5a, CI c407abe) the sense benches'
+on 8 cores and 117.7 CPU-minutes in all (the CPU time that `.ci/run` prints); held to two cores,
+the same run took 54 minutes (CI 7900183 in doc/review.md). Every bench's CPU minutes are in
+doc/review.md. Against the earlier runs (CI 688ed5a, CI c407abe) the sense benches'
 bitlines are trimmed to 250 fF with the extracted column, the bitline tracks stop at their last
 via, and the well generator's mismatch row runs on a short deck of its own; the figures moved by
 a few picoseconds and millivolts. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,

@@ -259,5 +259,11 @@ time is its CPU time to within the few percent that waiting on the disk adds.
 The benches add up to 115.4 CPU-minutes, faults included; DRC, LVS and extraction of the drawn
 cells take under 20 s of wall time a configuration. The whole of `.ci/run` took 117.7 CPU-minutes
 (115.2 user, 2.5 system: bash's `times` at its end, which counts everything it ran) and 19 minutes
-of wall time on 8 cores. On a 2-core machine that is at least 59 minutes, inside CI's 120. The
-well bench's mismatch row took about 49 CPU-minutes of the 143 before it moved to its short deck.
+of wall time on 8 cores. **CI 7900183 on 2 cores**, `.ci/run` on a clean clone of commit 7900183
+(the documents of CI 14f5d31 added, the same benches and layouts) held to two cores with
+`taskset -c 0,1` on the otherwise idle machine, took 54 minutes of wall time and 104.4
+CPU-minutes (102.3 user, 2.1 system), inside CI's 120 minutes; SIGNOFF PASS on all three
+configurations, and every figure of spec/values.csv equal to CI 14f5d31's. Its runs were quicker
+than on 8 busy cores (slice 188.3 to 234.0 s a corner), so the CPU minutes above are the upper
+figures. The well bench's mismatch row took about 49 CPU-minutes of the 143 before it moved to its
+short deck.
