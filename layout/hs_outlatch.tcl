@@ -89,8 +89,8 @@ set yNarrow [expr {$yN0 + [W fbn]}]
 set yN1 [expr {$yN0 + [W norn]}]
 set yTapS [expr {$yN1 + 0.27 + 0.205}]
 
-# end 0.13 um over the tap: Magic reads the GDS back with a p-well grown that far round it, and
-# the array abuts the cell by that outline
+# end 0.13 um over the tap: Magic reads the GDS back with a p-well grown that far round it, so
+# the outline it reports for the cell stays the drawn one
 set height [expr {$yTapS + 0.205 + 0.13}]
 
 # via landings on the strips: near the channel end of each row

@@ -152,7 +152,7 @@ Density is not checked by signoff on these cells, which are not finished tiles.
   the precharge; MODE is registered on CLK fall.
 - After a switch from low power to fast mode, reads are correct at once (slice) and reach fast-mode
   speed once the well has settled: at most 40.0 ns (sf, -40 C, the worst of power-up and both
-  switches), so 4 cycles of 10 ns.
+  switches; schematic, CI 14f5d31), so 4 cycles of 10 ns.
 - EMA = 1 adds about 40 % to the sense-enable delay; at EMA 1 in low power the rule
   t_WLT + 1.4 td + 1.8 ns must fit in CLK high (hs_sedelay's comments).
 - RST_N low holds the well tied to VDD (FBB_EN = 0) and clears the CSEL latch and the MODE

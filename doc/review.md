@@ -100,8 +100,8 @@ mode) are not built yet; their figures stand in the rows above and in the datash
 
 | case | shown by | figure | run | status |
 |---|---|---|---|---|
-| R4-4, eight columns did not abut, the latch did not fit under its column, dead bitline metal, the cross-quad called ABBA | signoff/hs_columns8.toml: DRC (KLayout and Magic) and LVS of eight columns and their latches abutted at 5.00 um; rows columns8_correct_read and columns8_sense_delay on the extracted array; fault columns8_vss_sheet_short_of_sides; extraction of the column's bitlines (doc/notes/layout-array-abutment.md) | DRC and LVS pass, hs_columns8 1928.2 um2 (40.00 x 48.21 um); every read of all eight columns right at every corner, sense delay 0.598 (ff) to 0.999 ns (ss); the fault is caught by m3.3cd (14 places); bitline wiring 3.3 to 3.9 fF a line, from 8.8 to 11.1 | CI 14f5d31 | met. hs_outlatch is 5.00 x 5.575 um under its column; the comments in hs_senseamp and hs_column.tcl call the pair a cross-quad; the well decap's note and comment give the 4/5 device, which holds the well rows (0.374 V peak, 0.268 V least, 40.0 ns settling) |
-| R4-5, the sense benches carried 270 fF a bitline | rows sense_fast_bitline and sense_lp_bitline (doc/notes/bench-bitline-total.md) | 243.8 (sf, -40 C) to 256.4 fF (fs, 105 C); tt 249.6 / 250.3 fF at -40 / 105 C; column bench 244.1 to 256.6 fF, array bench 244.0 to 256.6 fF, slice 250.1 fF and delay-line bench 250.1 fF at tt | CI 14f5d31; slice and sedelay at tt by `signoff sim` on a5b680c | met. The offset bisection's deck (scripts/offset.py) still lumps 250 fF on each bitline with the column's own load on top; it was not trimmed, as its figure is a trip point, not a timing |
+| R4-4, eight columns did not abut, the latch did not fit under its column, dead bitline metal, the cross-quad called ABBA | signoff/hs_columns8.toml: DRC (KLayout and Magic) and LVS of eight columns and their latches abutted at 5.00 um; rows columns8_correct_read and columns8_sense_delay on the extracted array; fault columns8_vss_sheet_short_of_sides; extraction of the column's bitlines (doc/notes/layout-array-abutment.md) | DRC and LVS pass, hs_columns8 1928.2 um2 (40.00 x 48.21 um); on the array extracted, every read of all eight columns right at every corner, sense delay 0.598 (ff) to 0.999 ns (ss); the fault is caught by m3.3cd (14 places); bitline wiring 3.3 to 3.9 fF a line, from 8.8 to 11.1 | CI 14f5d31 | met. hs_outlatch is 5.00 x 5.575 um under its column; the comments in hs_senseamp and hs_column.tcl call the pair a cross-quad; the well decap's note and comment give the 4/5 device, which holds the well rows (0.374 V peak, 0.268 V least, 40.0 ns settling; schematic generator, extracted columns) |
+| R4-5, the sense benches carried 270 fF a bitline | rows sense_fast_bitline and sense_lp_bitline (doc/notes/bench-bitline-total.md) | column extracted: 243.8 (sf, -40 C) to 256.4 fF (fs, 105 C); tt 249.6 / 250.3 fF at -40 / 105 C; column bench 244.1 to 256.6 fF, array bench 244.0 to 256.6 fF, slice 250.1 fF and delay-line bench 250.1 fF at tt | CI 14f5d31; slice and sedelay at tt by `signoff sim` on a5b680c | met. The offset bisection's deck (scripts/offset.py) still lumps 250 fF on each bitline with the column's own load on top; it was not trimmed, as its figure is a trip point, not a timing |
 | F4-5, the planned work would pass CI's 120 minutes on a 2-core machine | the CPU time that `.ci/run` prints; each bench's CPU minutes below (`make run-times`); the well generator's mismatch row on its own short deck (benches/wellbias_mismatch.sp), which gives the full bench's fbb_v to seven digits on each sample compared | 117.7 CPU-minutes for the whole of CI (115.2 user, 2.5 system), against about 143 before; wellbias with its mismatch row 20.7 CPU-minutes, from about 49 | CI 14f5d31 | met for the work built so far: 82 CPU-minutes are left under 200 for the margin, flash and slice work |
 
 ## Findings from the runs
