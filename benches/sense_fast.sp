@@ -142,6 +142,7 @@ CDOUT5 dout_5 0 10f
 CDOUT6 dout_6 0 10f
 CDOUT7 dout_7 0 10f
 
+.save v(omin_0) v(omin_1) v(omin_2) v(omin_3) v(omin_4) v(omin_5) v(omin_6) v(omin_7)
 .save v(sae) v(bl0_0) v(blb0_0) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(dout_6) v(dout_7)
 .save v(xcol0.inp) v(xcol0.inn) v(xcol1.inp) v(xcol1.inn) v(xcol2.inp) v(xcol2.inn) v(xcol3.inp) v(xcol3.inn) v(xcol4.inp) v(xcol4.inn) v(xcol5.inp) v(xcol5.inn) v(xcol6.inp) v(xcol6.inn) v(xcol7.inp) v(xcol7.inn)
 .tran 10p 26.6n
@@ -244,4 +245,32 @@ CDOUT7 dout_7 0 10f
 .meas tran d7_1 trig v(sae) val={vdd/2} rise=2 targ v(dout_7) val={vdd/2} td=11n cross=1
 .meas tran d7_2 trig v(sae) val={vdd/2} rise=3 targ v(dout_7) val={vdd/2} td=21n cross=1
 .meas tran delay_ns param='1e9 * max(max(max(max(d0_1, d0_2), max(d1_1, d1_2)), max(max(d2_1, d2_2), max(d3_1, d3_2))), max(max(max(d4_1, d4_2), max(d5_1, d5_2)), max(max(d6_1, d6_2), max(d7_1, d7_2))))'
+
+* the SA's own phase: SAE at VDD/2 to the first of OUTP and OUTN at VDD/2, both judged reads of
+* every column; the rest of the sense delay is the output latch's
+BOMIN0 omin_0 0 V=min(v(outp_0), v(outn_0))
+BOMIN1 omin_1 0 V=min(v(outp_1), v(outn_1))
+BOMIN2 omin_2 0 V=min(v(outp_2), v(outn_2))
+BOMIN3 omin_3 0 V=min(v(outp_3), v(outn_3))
+BOMIN4 omin_4 0 V=min(v(outp_4), v(outn_4))
+BOMIN5 omin_5 0 V=min(v(outp_5), v(outn_5))
+BOMIN6 omin_6 0 V=min(v(outp_6), v(outn_6))
+BOMIN7 omin_7 0 V=min(v(outp_7), v(outn_7))
+.meas tran sa0_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_0) val={vdd/2} td=11n fall=1
+.meas tran sa0_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_0) val={vdd/2} td=21n fall=1
+.meas tran sa1_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_1) val={vdd/2} td=11n fall=1
+.meas tran sa1_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_1) val={vdd/2} td=21n fall=1
+.meas tran sa2_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_2) val={vdd/2} td=11n fall=1
+.meas tran sa2_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_2) val={vdd/2} td=21n fall=1
+.meas tran sa3_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_3) val={vdd/2} td=11n fall=1
+.meas tran sa3_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_3) val={vdd/2} td=21n fall=1
+.meas tran sa4_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_4) val={vdd/2} td=11n fall=1
+.meas tran sa4_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_4) val={vdd/2} td=21n fall=1
+.meas tran sa5_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_5) val={vdd/2} td=11n fall=1
+.meas tran sa5_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_5) val={vdd/2} td=21n fall=1
+.meas tran sa6_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_6) val={vdd/2} td=11n fall=1
+.meas tran sa6_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_6) val={vdd/2} td=21n fall=1
+.meas tran sa7_1 trig v(sae) val={vdd/2} rise=2 targ v(omin_7) val={vdd/2} td=11n fall=1
+.meas tran sa7_2 trig v(sae) val={vdd/2} rise=3 targ v(omin_7) val={vdd/2} td=21n fall=1
+.meas tran sa_phase_ns param='1e9 * max(max(max(max(sa0_1, sa0_2), max(sa1_1, sa1_2)), max(max(sa2_1, sa2_2), max(sa3_1, sa3_2))), max(max(max(sa4_1, sa4_2), max(sa5_1, sa5_2)), max(max(sa6_1, sa6_2), max(sa7_1, sa7_2))))'
 .end

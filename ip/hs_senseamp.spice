@@ -18,7 +18,7 @@
 * latch takes over. 2 um cost 20 fJ more a read (tail node, XN and XP) and gave the same offset.
 * The slowest sense delay is 0.99 ns (ss, 105 C, extracted with 3 um input fingers): inside the
 * 1.2 ns limit, over the plan's 0.9 ns target (0.83 ns on the schematic with 4 um fingers)
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * input pair, written as its drawn fingers (a cross-quad: two rows, AABB over BBAA, each pair of
 * like fingers on a shared drain, an off dummy at each row end) because
