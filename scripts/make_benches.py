@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the slice and energy benches"""
+"""Type out the slice, energy and idle benches"""
 
 import os
 import sys
@@ -252,7 +252,10 @@ def slice_measures(reads):
     saves = ["v(sae)", "v(wl0)", "v(wl1)", "v(bl1)"] + [f"v(dout{k})" for k in range(COLUMNS)]
     saves += [f"v(xs.xcol{k}.inp)" for k in range(COLUMNS)] + [f"v(xs.xcol{k}.inn)"
                                                               for k in range(COLUMNS)]
-    lines += [".save " + " ".join(saves[:12]), ".save " + " ".join(saves[12:]), ""]
+    lines += [".save " + " ".join(saves[:12]), ".save " + " ".join(saves[12:])]
+    lines += [".save " + " ".join(f"v(bl{j}) v(blb{j})" for j in range(start, start + PAIRS // 2))
+              for start in (0, PAIRS // 2)]
+    lines.append("")
 
     # bitline capacitance
     ts = rise(reads[0]["cycle"])
@@ -269,6 +272,7 @@ def slice_measures(reads):
               "* new one, and at least 70 mV of the right sign reached the SA as SAE rose"]
     bit_errors = []
     signed = []
+    shares = {1: [], 0: []}
     for number, read in enumerate(reads, start=1):
         for k, bit in enumerate(read["bits"]):
             sign = 1 if bit else -1
@@ -277,6 +281,12 @@ def slice_measures(reads):
                 lines.append(f".meas tran {side}{name} find v(xs.xcol{k}.{side}) "
                              f"when v(sae)='vdd/2' rise={number}")
             lines.append(f".meas tran dv{name} param='inp{name} - inn{name}'")
+            pair = 2 * k + read["csel"]
+            for side in ("bl", "blb"):
+                lines.append(f".meas tran v{side}{name} find v({side}{pair}) "
+                             f"when v(sae)='vdd/2' rise={number}")
+            lines.append(f".meas tran share{name} param='100 * dv{name} / (vbl{name} - vblb{name})'")
+            shares[bit].append(f"share{name}")
             lines.append(f".meas tran qs{name} find v(dout{k}) when v(sae)='vdd/2' rise={number}")
             lines.append(f".meas tran qe{name} find v(dout{k}) when v(sae)='vdd/2' fall={number}")
             if bit:
@@ -293,6 +303,16 @@ def slice_measures(reads):
     lines.append(".meas tran errors param='" + " + ".join(
         f"errors_read{n}" for n in range(1, len(reads) + 1)) + "'")
     lines.append(f".meas tran dv_min_mv param='1000 * {nested('min', signed)}'")
+    lines.append("")
+
+    # the SA's share of its bitlines' differential at SAE: what the mux passes and the SA's input
+    # load keeps, (INP - INN) / (BL - BLB) of the selected pair, both at SAE's rise
+    lines += ["* SA's share of the selected pair's differential as SAE rises, in percent: the mean",
+              "* over the bits read as 1 (BLB falls, DOUT rises) and as 0, and the least of all"]
+    for bit, name in ((1, "one"), (0, "zero")):
+        lines.append(f".meas tran sa_share_{name}_pct param='({' + '.join(shares[bit])}) "
+                     f"/ {len(shares[bit])}'")
+    lines.append(f".meas tran sa_share_min_pct param='{nested('min', shares[1] + shares[0])}'")
     lines.append("")
 
     # access time in settled fast mode
@@ -341,6 +361,180 @@ def energy_measures(cycles):
             ".meas tran energy_fj param='vdd * charge / 8 * 1e15'", ""]
 
 
+# the idle bench (ns): reset, one low-power read that sets every latch, low-power idle, one clock
+# with MODE at 1 and no read (MODE taken at its fall), fast-mode idle; CLK low while idle
+IDLE_RESET = 5.0            # RST_N low from the start to here
+IDLE_READ = 10.0            # CLK rise of the read of row 0
+IDLE_SWITCH = 5005.0        # CLK rise of the cycle that takes MODE = 1
+IDLE_STOP = 5400.0
+# averaging windows, each mode's last and the one before it, to show that it has settled. After a
+# read each SA's tail node, left floating by the tail device in reset, charges back up through the
+# input pair for microseconds, and the column's current falls with it: at tt the slice drew 55 nA
+# over 100-200 ns after the read, 25.6 nA over 1.5-2 us and 24.0 nA over 5-7.5 us (by hand, doc/
+# notes/idle-tail-settling.md). Low power idles 5 us; fast mode settles within 0.01 % in 200 ns
+IDLE_LP = ((3000.0, 4000.0), (4000.0, 5000.0))
+IDLE_FAST = ((5200.0, 5300.0), (5300.0, 5400.0))
+IDLE_STEP = 0.1             # ns, print step
+IDLE_MAX_STEP = 2.0         # ns, largest time step, for the long idle stretches; with it the
+                            # trapezoidal rule rang by +-170 uA from step to step, so Gear
+# the slice's blocks, each on its own ammeter in the bench's copy of ip/hs_slice.spice
+IDLE_BLOCKS = [("XCTRL", "ctrl"), ("XDELAY", "delay"), ("XWELL", "well"), ("XCOL", "col"),
+               ("XLAT", "lat")]
+
+
+def metered_slice(text, name="hs_slice_idle"):
+    """ip/hs_slice.spice renamed, with the VDD pin of each block's instances on its own 0 V source
+    from VDD, so that the bench can read each block's share of the slice's supply current."""
+    lines, used = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[1] != "hs_slice":
+                raise ValueError(f"ip/hs_slice.spice defines {words[1]}, not hs_slice")
+            line = line.replace("hs_slice", name, 1)
+        elif words and words[0][0] in "Xx":
+            for prefix, key in IDLE_BLOCKS:
+                if words[0].upper().startswith(prefix):
+                    if words[-3] != "VDD":
+                        raise ValueError(f"{words[0]}: VDD is not its third pin from the end")
+                    words[-3] = f"VDD_{key.upper()}"
+                    used.add(key)
+                    line = " ".join(words)
+                    break
+            else:
+                raise ValueError(f"{words[0]} of the slice belongs to no block")
+        elif words and words[0].lower() == ".ends":
+            lines += [f"VA{key.upper()} VDD VDD_{key.upper()} 0" for _, key in IDLE_BLOCKS]
+            line = f".ends {name}"
+        lines.append(line)
+    missing = {key for _, key in IDLE_BLOCKS} - used
+    if missing:
+        raise ValueError(f"blocks not found in the slice: {sorted(missing)}")
+    return lines
+
+
+def idle_bench(slice_text):
+    """Lines of the idle bench: the slice's supply current, CLK low and no reads, in low power and
+    in fast mode, from a transient, with a reset phase and a read that set every latch first."""
+    lines = ["Idle supply current of the slice, low power and fast mode",
+             "* Generated by scripts/make_benches.py (idle); edit the script, not this file",
+             "* RST_N low to 5 ns; a low-power read of row 0 at 10 ns sets the CSEL latch, the",
+             "* MODE register, the SAs and every output latch; CLK low from 15 ns (precharge on,",
+             "* no SAE): low-power idle. MODE = 1 taken at the CLK fall of a cycle without a read",
+             f"* ({IDLE_SWITCH + HIGH:g} ns) starts the generator: fast-mode idle. A failed operating",
+             "* point would leave latches metastable (kit-notes.md), so the figures come from this",
+             "* transient, each the mean over the last stretch of its mode (1 us in low power, 4 to",
+             "* 5 us after the read; 100 ns in fast mode); the stretch before shows how far it has",
+             "* settled.",
+             "",
+             "* the slice level; signoff supplies its blocks and the kit",
+             ".include ../ip/hs_slice.spice",
+             "",
+             "* the same slice with one ammeter a block, typed out from ip/hs_slice.spice"]
+    lines += metered_slice(slice_text)
+    lines.append("")
+
+    lines += ["* supplies: the slice through its own ammeter",
+              "VDD vdd 0 {vdd}", "VSLICE vdd vdd_slice 0", ""]
+
+    clock = [(0, 0), (IDLE_READ, 1), (IDLE_READ + HIGH, 0), (IDLE_SWITCH, 1), (IDLE_SWITCH + HIGH, 0)]
+    lines += ["* clock: the read at 10 ns and the mode switch's cycle, each high 5 ns; low otherwise"]
+    lines += source("CLK", "clk", clock, ohms=50)
+    lines += ["* reset phase: RST_N low to 5 ns clears the MODE register and the CSEL latch"]
+    lines += source("RST", "rst_n", [(0, 0), (IDLE_RESET, 1)])
+    lines += ["* MODE 0 through the read, 1 before the switch's cycle; EMA and CSEL 0"]
+    lines += source("MODE", "mode", [(0, 0), (IDLE_SWITCH - 4.0, 1)])
+    lines += ["VEMA ema 0 0", "VCSEL csel 0 0", ""]
+
+    read_on, read_off = IDLE_READ - (PERIOD - HIGH) + 1.0, IDLE_READ + HIGH + 1.0
+    lines += ["* row 0 and read enable for the one read, changing in CLK low"]
+    lines += source("ROW0", "rowsel0", [(0, 0), (read_on, 1), (read_off, 0)])
+    lines += source("RD", "read_en", [(0, 0), (read_on, 1), (read_off, 0)])
+    lines += ["* row driver and WLT as in the slice bench",
+              "XWL0 sae clk rowsel0 0 0 vdd vdd wl0 sky130_fd_sc_hd__and3b_4",
+              "XWLT 0 clk read_en 0 0 vdd vdd wlt sky130_fd_sc_hd__and3b_4", ""]
+
+    lines += ["* array: 16 drawn rows, row 0 read, the others idle; the precharge holds every",
+              "* bitline against its cells' leakage, so that leakage is part of the slice's current"]
+    for row in range(ROWS):
+        wordline = "wl0" if row == 0 else "0"
+        for pair in range(PAIRS):
+            cell = "hs_bitcell_weak" if (row, pair) == WEAK else "hs_bitcell"
+            lines.append(f"XC{row}_{pair} {wordline} bl{pair} blb{pair} vdd 0 {cell}")
+    lines.append("")
+    lines += ["* other 240 rows: each pair leaks from the side that row 0's data holds high"]
+    for pair in range(PAIRS):
+        bit = stored(0, pair)
+        lines.append(f"VNL{pair} nl{pair} 0 {level(1 - bit)}")
+        lines.append(f"VNR{pair} nr{pair} 0 {level(bit)}")
+        lines.append(f"XR{pair} bl{pair} blb{pair} nl{pair} nr{pair} 0 hs_rows240")
+    lines.append("")
+    lines += ["* lumped bitline capacitance as in the slice bench", ".param clump=197f"]
+    for pair in range(PAIRS):
+        lines.append(f"CBL{pair} bl{pair} 0 {{clump}}")
+        lines.append(f"CBLB{pair} blb{pair} 0 {{clump}}")
+    lines.append("")
+
+    bitlines = " ".join(f"bl{j}" for j in range(PAIRS))
+    bitlines_b = " ".join(f"blb{j}" for j in range(PAIRS))
+    outputs = " ".join(f"dout{k}" for k in range(COLUMNS))
+    lines += ["* the slice, each DOUT with its 10 fF next stage",
+              f"XS clk rst_n mode ema csel wlt {bitlines}",
+              f"+ {bitlines_b}", f"+ {outputs} sae vdd_slice 0 hs_slice_idle"]
+    for k in range(COLUMNS):
+        lines.append(f"CDOUT{k} dout{k} 0 10f")
+    lines.append("")
+
+    first = [stored(0, 2 * k) for k in range(COLUMNS)]
+    lines += ["* cells hold their data; DOUT starts opposite to the read, which must flip it"]
+    for row in range(ROWS):
+        values = [f"v(xc{row}_{pair}.q)={level(stored(row, pair))} "
+                  f"v(xc{row}_{pair}.qb)={level(1 - stored(row, pair))}" for pair in range(PAIRS)]
+        for start in range(0, PAIRS, 4):
+            lines.append(".ic " + " ".join(values[start:start + 4]))
+    for k in range(COLUMNS):
+        lines.append(f".ic v(dout{k})={level(1 - first[k])} v(xs.doutb{k})={level(first[k])}")
+    lines.append("")
+
+    meters = [f"i(v.xs.va{key})" for _, key in IDLE_BLOCKS]
+    lines += [".save i(vslice) " + " ".join(meters) + " v(vdd) v(xs.vnw) v(sae)",
+              ".save " + " ".join(f"v(dout{k})" for k in range(COLUMNS)), ""]
+
+    lines += ["* the read set each DOUT to row 0's data: count those not at it when each mode's",
+              "* window ends (0 when every output latch holds a defined state)"]
+    for mode, (_, (_, end)) in (("lp", IDLE_LP), ("fast", IDLE_FAST)):
+        terms = []
+        for k in range(COLUMNS):
+            lines.append(f".meas tran q{mode}{k} find v(dout{k}) at={end - 1:g}n")
+            if first[k]:
+                terms.append(f"(q{mode}{k} > 0.8*vdd ? 0 : 1)")
+            else:
+                terms.append(f"(q{mode}{k} < 0.2*vdd ? 0 : 1)")
+        lines.append(f".meas tran idle_{mode}_dout_wrong param='" + " + ".join(terms) + "'")
+    lines.append("")
+
+    lines += ["* forward bias VDD - VNW at each window's end: 0 in low power, the generator's in fast"]
+    for mode, (_, (_, end)) in (("lp", IDLE_LP), ("fast", IDLE_FAST)):
+        lines.append(f".meas tran idle_{mode}_fbb_v find par('v(vdd) - v(xs.vnw)') at={end - 1:g}n")
+    lines.append("")
+
+    lines += ["* supply current, mean over each window: low power in nA, fast mode in uA"]
+    for mode, windows, unit, scale in (("lp", IDLE_LP, "na", "1e9"), ("fast", IDLE_FAST, "ua", "1e6")):
+        (early_from, early_to), (start, end) = windows
+        lines.append(f".meas tran idle_{mode}_{unit} avg par('{scale}*i(vslice)') "
+                     f"from={start:g}n to={end:g}n")
+        lines.append(f".meas tran idle_{mode}_early_{unit} avg par('{scale}*i(vslice)') "
+                     f"from={early_from:g}n to={early_to:g}n")
+        for _, key in IDLE_BLOCKS:
+            lines.append(f".meas tran idle_{mode}_{key}_{unit} avg par('{scale}*i(v.xs.va{key})') "
+                         f"from={start:g}n to={end:g}n")
+    lines.append("")
+    lines += ["* Gear integration: the trapezoidal rule rings on the idle stretches' long steps",
+              ".option method=gear",
+              f".tran {IDLE_STEP:g}n {IDLE_STOP:g}n 0 {IDLE_MAX_STEP:g}n", ".end"]
+    return lines
+
+
 def write(path, lines):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -361,6 +555,10 @@ def main():
     lines += body + energy_measures(ENERGY_CYCLES)
     lines += [f".tran 20p {stop:.3f}n", ".end"]
     write(os.path.join(ROOT, "benches", "energy.sp"), lines)
+
+    # idle bench
+    with open(os.path.join(ROOT, "ip", "hs_slice.spice")) as handle:
+        write(os.path.join(ROOT, "benches", "idle.sp"), idle_bench(handle.read()))
 
 
 if __name__ == "__main__":
