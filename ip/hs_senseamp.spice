@@ -14,10 +14,14 @@
 * Energy: every read discharges XN, XP and the tail node and forms the input pair's channel, and
 * the reset recharges them from VDD; that is the largest term of the SA's share (energy bench, tt).
 
-* tail: 1/0.3 limits the current, so the input pair integrates at a small overdrive before the
-* latch takes over. 2 um cost 20 fJ more a read (tail node, XN and XP) and gave the same offset.
-* The slowest sense delay is 0.99 ns (ss, 105 C, extracted with 3 um input fingers): inside the
-* 1.2 ns limit, over the plan's 0.9 ns target (0.83 ns on the schematic with 4 um fingers)
+* tail: 2/0.15, chosen on the extracted column from 1/0.3, 2/0.3 and 2/0.15 (doc/notes/sa-tail-choice.md):
+* the tail sets the SA's own phase (SAE to the first output at VDD/2): 0.13 to 0.29 ns over the
+* corners with 2/0.15 against 0.26 to 0.63 ns with 1/0.3, and the slowest sense delay falls from
+* 0.99 to 0.63 ns (ss, 105 C; sense benches, samples 0). It costs 7.2 fJ a read (802.6 against
+* 795.4 fJ, energy bench, tt); 2/0.3 cost 22 fJ and is slower. Offset sigma over the same 50 draws
+* at tt: 7.24 mV with 2/0.15, 7.20 with 2/0.3 (paired, correlation 1.000), 7.10 with 1/0.3 (a
+* different draw: the extraction orders the devices differently), so the tail buys speed, not offset.
+* Reads at 1 mV still resolve at every corner (regen)
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * input pair, written as its drawn fingers (a cross-quad: two rows, AABB over BBAA, each pair of
