@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Sense-amplifier offset by bisection"""
+"""Sense-amplifier offset by bisection
+
+As signoff's command bench it prints trip_mv, the trip point of one mismatch draw (mV), and each
+bitline's capacitance, measured in the same deck after the search from a known charge: cbl_bl0_ff
+to cbl_blb1_ff, and cbl_ff, the selected pair's line farther from 250 fF (the sense benches' cbl_ff
+is a selected line too).
+"""
 
 import math
 import os
@@ -144,7 +150,9 @@ ren en_src en 1k
 xwell en vnw vdd 0 hs_wellbias
 {decaps}
 
-* bitlines: 250 fF each, set by the sources, floating once the switches open
+* bitlines: set by the sources, floating once the switches open. Each totals 250 fF as in the
+* sense benches: the extracted column, the other 240 rows' access devices (at the end of the deck)
+* and the sense benches' lump; cbl_*_ff measures the total after the search
 vbl0 bl0_src 0 {{vcm + dv/2}}
 vblb0 blb0_src 0 {{vcm - dv/2}}
 vbl1 bl1_src 0 {{vdd}}
@@ -153,20 +161,25 @@ sbl0 bl0_src bl0 hold 0 hsw
 sblb0 blb0_src blb0 hold 0 hsw
 sbl1 bl1_src bl1 hold 0 hsw
 sblb1 blb1_src blb1 hold 0 hsw
-cbl0 bl0 0 250f
-cblb0 blb0 0 250f
-cbl1 bl1 0 250f
-cblb1 blb1 0 250f
+.param clump={clump}
+cbl0 bl0 0 {{clump}}
+cblb0 blb0 0 {{clump}}
+cbl1 bl1 0 {{clump}}
+cblb1 blb1 0 {{clump}}
 vhold hold 0 pwl(0 1 0.8n 1 0.85n 0)
 .model hsw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* controls: precharge off, pair 0 selected, sense enable at 2 ns
+* bitline capacitance: with qcal set and SAE held off, qcal leaves each line in turn (1 ns pulses)
+{calibration}
+
+* controls: precharge off, pair 0 selected, sense enable at tsae
+.param tsae={sae_at}
 vpre pre_n 0 {{vdd}}
 vs0 s0 0 {{vdd}}
 vs0n s0_n 0 0
 vs1 s1 0 0
 vs1n s1_n 0 {{vdd}}
-vsae sae_src 0 pwl(0 0 2n 0 2.08n {{vdd}})
+vsae sae_src 0 pwl(0 0 {{tsae}} 0 {{tsae + 80p}} {{vdd}})
 rsae sae_src sae 50
 
 xcol bl0 blb0 bl1 blb1 pre_n s0 s0_n s1 s1_n sae outp outn vnw vdd 0 hs_column
@@ -174,10 +187,15 @@ xlat outn outp q qb vdd 0 hs_outlatch
 cq q 0 10f
 cqb qb 0 10f
 
+* the other 240 rows of each bitline, as in the sense benches: one access device of 240 cell widths,
+* gate at VSS; the stored level at VDD on every line, so that they load the lines alike and leak
+* nothing into the differential. Last in the deck, so that the column's mismatch draws come first
+{rows}
+
 * start the output latch from a defined state, as a held bit
 .ic v(q)=0 v(qb)={{vdd}}
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(bl0) v(blb0) v(bl1) v(blb1)
 .options method=gear
 .end
 """
@@ -186,6 +204,77 @@ cqb qb 0 10f
 DECAPS = "\n".join(
     f"xdecap{k} vnw vdd vnw vnw sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1"
     for k in range(1, 8))
+
+# The bitlines total 250 fF as in the sense benches (benches/sense_lp.sp, sense_fast.sp, column.sp
+# and scripts/make_regen.py): the same lump beside the same extracted column and 240 rows, trimmed
+# there by cbl_ff from a known charge; tests/test_offset.py holds the two equal
+BITLINES = ("bl0", "blb0", "bl1", "blb1")
+SELECTED = ("bl0", "blb0")
+LUMP = "172f"
+ROWS = "\n".join(
+    f"xrows{line} {line} 0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.1218 "
+    "pd=0.71 ps=1.42 m=240" for line in BITLINES)
+
+# Bitline capacitance after the search, SAE held off: the lines are sampled at CAL_START and then
+# every CAL_WINDOW; the first window is idle and gives each line's drift, window k + 1 takes
+# CAL_CHARGE out of line k (1 ns at qcal/1n from 0.1 ns into the window, 0.3 ns left to settle)
+CAL_CHARGE = 20e-15
+CAL_START = 1.0
+CAL_WINDOW = 1.4
+CAL_SAE = "20n"
+SAE_AT = "2n"
+
+
+def calibration_times():
+    """Sample times (ns): the idle window's two ends, then the end of each line's window."""
+    return [CAL_START + CAL_WINDOW * k for k in range(len(BITLINES) + 2)]
+
+
+def calibration_sources():
+    lines = [".param qcal=0"]
+    for k, line in enumerate(BITLINES):
+        start = calibration_times()[k + 1] + 0.1
+        lines.append(f"ical{line} {line} 0 pulse(0 {{qcal/1n}} {start:.2f}n 20p 20p 0.98n 1)")
+    return "\n".join(lines)
+
+
+def bitline_capacitance(charge, start, end, drift_start, drift_end):
+    """Capacitance (F) from a charge taken out between start and end (V), less the drift that the
+    same line shows over an idle window of the same length."""
+    fall = (start - end) - (drift_start - drift_end)
+    if not fall > 0:
+        raise MeasureError(f"bitline did not fall under its calibration charge ({fall * 1e3:+.3f} mV)")
+    return charge / fall
+
+
+def selected_pair_worst(bitlines, target=250.0):
+    """cbl_ff: of the selected pair's two lines, the one farther from the target (fF). The sense
+    benches' cbl_ff is a selected line too; an unselected line lacks the mux channel and the SA's
+    input gates (about 23 fF less)."""
+    return max((bitlines[line] for line in SELECTED), key=lambda value: abs(value - target))
+
+
+def measure_bitlines(session):
+    """Each bitline's capacitance (fF) by name, from one run with the calibration charge."""
+    times = calibration_times()
+    stop = times[-1] + 0.05
+    commands = ["alterparam dv=0", f"alterparam qcal={CAL_CHARGE:.4g}", f"alterparam tsae={CAL_SAE}",
+                "reset", f"tran 5p {stop:.2f}n"]
+    for line in BITLINES:
+        for k, time in enumerate(times):
+            commands.append(f"meas tran cal_{line}_{k} find v({line}) at={time:.2f}n")
+    lines = session.command(commands + ["alterparam qcal=0", f"alterparam tsae={SAE_AT}", "reset"])
+    errors = [text for text in lines if re.search(r"error|fail", text, re.IGNORECASE)]
+    if errors:
+        raise MeasureError(f"ngspice in the bitline calibration: {errors[0]}")
+    found = {}
+    for k, line in enumerate(BITLINES):
+        value = [read_value(lines, f"cal_{line}_{j}") for j in range(len(times))]
+        farad = bitline_capacitance(CAL_CHARGE, value[k + 1], value[k + 2], value[0], value[1])
+        found[line] = farad * 1e15
+        print(f"  {line}: {value[k + 1]:.4f} V to {value[k + 2]:.4f} V under {CAL_CHARGE * 1e15:.0f} fC, "
+              f"drift {1e3 * (value[0] - value[1]):+.3f} mV: {found[line]:.1f} fF", file=sys.stderr)
+    return found
 
 
 def measure_column():
@@ -201,16 +290,19 @@ def measure_column():
     deck = os.path.join(workdir, "offset.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                                 netlist=os.environ["SIGNOFF_NETLIST"], decaps=DECAPS))
+                                 netlist=os.environ["SIGNOFF_NETLIST"], decaps=DECAPS, clump=LUMP,
+                                 calibration=calibration_sources(), rows=ROWS,
+                                 sae_at=SAE_AT))
 
     print(f"offset search, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}", file=sys.stderr)
     session = Ngspice(deck, workdir)
     try:
         trip = find_trip(column_decider(session, vdd))
+        bitlines = measure_bitlines(session)
     finally:
         session.close()
-    return trip
+    return trip, bitlines
 
 
 def read_numbers(path):
@@ -234,7 +326,10 @@ def main(argv):
             print(f"trip_mean_mv = {mean:.4g}")
             print(f"trip_sigma_mv = {sigma:.4g}")
         elif len(argv) == 1:
-            trip = measure_column()
+            trip, bitlines = measure_column()
+            for line, femtofarad in bitlines.items():
+                print(f"cbl_{line}_ff = {femtofarad:.2f}")
+            print(f"cbl_ff = {selected_pair_worst(bitlines):.2f}")
             print(f"trip_mv = {trip * 1e3:.4f}")
         else:
             print("usage: offset.py            (command bench of signoff)\n"

@@ -151,3 +151,89 @@ def test_stats_of_missing_file_fails(tmp_path):
     result = run_script(["stats", str(tmp_path / "absent.txt")], {}, tmp_path)
     assert result.returncode != 0
     assert "trip_" not in result.stdout
+
+
+# bitlines: the sense benches' load and the deck's own capacitance measurement
+
+def bench_lump(name):
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == [".param"] and words[1].startswith("clump="):
+                return words[1].split("=")[1]
+    raise AssertionError(f"benches/{name} has no clump")
+
+
+@pytest.mark.parametrize("bench", ["sense_lp.sp", "sense_fast.sp", "column.sp"])
+def test_lump_is_the_sense_benches(bench):
+    assert offset.LUMP == bench_lump(bench)
+
+
+def test_deck_carries_rows_lump_and_calibration():
+    deck = offset.DECK.format(header="h.spice", netlist="n.spice", decaps=offset.DECAPS,
+                              clump=offset.LUMP, calibration=offset.calibration_sources(),
+                              rows=offset.ROWS, sae_at=offset.SAE_AT)
+    for line in offset.BITLINES:
+        assert f" {line} 0 {{clump}}" in deck
+        assert f"xrows{line} {line} 0 vdd 0 sky130_fd_pr__nfet_01v8" in deck
+        assert f"ical{line} {line} 0 pulse(0 {{qcal/1n}}" in deck
+    assert ".param clump=172f" in deck
+    assert "250f" not in deck
+    # the rows come after the column and latch, so that the column keeps its mismatch draws
+    assert deck.index("xrowsbl0") > deck.index("xlat ")
+
+
+def test_calibration_windows_are_apart():
+    times = offset.calibration_times()
+    assert times[0] > 0.85  # the switches have opened
+    assert offset.SAE_AT == "2n" and float(offset.CAL_SAE[:-1]) > times[-1]
+    sources = offset.calibration_sources().splitlines()[1:]
+    for k, source in enumerate(sources):
+        start = float(source.split()[5][:-1])
+        # the pulse and its edges lie inside the line's own window, with time to settle after
+        assert times[k + 1] < start and start + 1.0 + 0.2 <= times[k + 2]
+
+
+@pytest.mark.parametrize("drift_mv", [0.0, 0.5, -0.3])
+def test_capacitance_from_known_charge_less_drift(drift_mv):
+    farad = 250e-15
+    fall = 20e-15 / farad
+    found = offset.bitline_capacitance(20e-15, 1.765, 1.765 - fall - drift_mv * 1e-3,
+                                       1.8, 1.8 - drift_mv * 1e-3)
+    assert found == pytest.approx(farad, rel=1e-9)
+
+
+def test_capacitance_without_fall_fails():
+    with pytest.raises(offset.MeasureError, match="did not fall"):
+        offset.bitline_capacitance(20e-15, 1.765, 1.765, 1.8, 1.8)
+
+
+def test_cbl_ff_is_the_selected_pair_worst():
+    lines = {"bl0": 252.5, "blb0": 248.0, "bl1": 227.0, "blb1": 227.5}
+    assert offset.selected_pair_worst(lines) == 252.5
+    lines["blb0"] = 246.0
+    assert offset.selected_pair_worst(lines) == 246.0
+
+
+@pytest.mark.parametrize("trip_mv, cbl_ff, drift", [(0.0, 250.0, "0"), (-6.3, 251.7, "0.02"),
+                                                     (11.9, 227.5, "-0.01")])
+def test_whole_search_with_a_fake_column(tmp_path, trip_mv, cbl_ff, drift):
+    environment = signoff_environment(tmp_path, "comparator")
+    environment.update({"FAKE_TRIP_MV": str(trip_mv), "FAKE_CBL_FF": str(cbl_ff),
+                        "FAKE_DRIFT_MV_NS": drift})
+    result = run_script([], environment, tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for line in offset.BITLINES:
+        assert float(figures[f"cbl_{line}_ff"]) == pytest.approx(cbl_ff, abs=0.02)
+    assert float(figures["cbl_ff"]) == pytest.approx(cbl_ff, abs=0.02)
+    assert abs(float(figures["trip_mv"]) - trip_mv) <= 0.2
+
+
+def test_failed_calibration_fails_without_figure(tmp_path):
+    result = run_script([], signoff_environment(tmp_path, "calfail"), tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "trip_mv" not in result.stdout
+    assert "cbl_" not in result.stdout
