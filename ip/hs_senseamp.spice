@@ -1,16 +1,30 @@
 * StrongARM sense amplifier
 
 .subckt hs_senseamp INP INN SAE OUTP OUTN VNW VDD VSS
-* Offset budget, sigma referred to the input (DR-12), pair by pair: share of a gate shift that reaches
-* the trip point times sqrt(2) times the pair's sigma(Vt) a side (shares measured on the schematic
-* with 4/0.15 input fingers, 3/0.35 latch and 1/0.3 mux PMOS, not measured again for these sizes):
-*   input pair    0.80 x 4.35 mV  4.9 mV  (four 3/0.15 fingers a side)
-*   NMOS latch    0.57 x 3.6 mV   2.9 mV  (4/0.35)
-*   mux PMOS      0.18 x 8.7 mV   2.2 mV  (1.5/0.3, hs_colmux); mux NMOS 0.00
-* root sum 6.1 mV without the lvt PMOS pair; the offset bench gives 7.1 mV sigma over 50 samples
-* at tt on the extracted column, against the 8 mV limit. Kit mismatch is threshold only, per device:
-* sigma(Vt) = A / sqrt(W L) times small-geometry factors (1 + 0.064/L)(1 + 0.25/W)(1 + 0.056/(W L)),
-* A = 3.356 mV um for nfet_01v8; 5.856 mV um for pfet_01v8 with none.
+* Offset budget, sigma referred to the input (DR-12), pair by pair: each side's share is the trip
+* shift over a +-5 mV source in series with that side's gates (offset deck, bisection to 0.02 mV,
+* tt, no mismatch, schematic column at these sizes with the 2/0.15 tail), and a pair gives
+* sqrt(share_a^2 + share_b^2) x one side's sigma(Vt), share x sqrt(2) x sigma(Vt) when equal:
+*   input pair       0.807 x sqrt(2) x 4.17 mV   4.76 mV  (four 3/0.15 fingers a side, 8.35 mV each;
+*                                                         one finger alone 0.20)
+*   NMOS latch pair  0.816 x sqrt(2) x 3.55 mV   4.10 mV  (4/0.35)
+*   mux PMOS         0.150 x sqrt(2) x 8.73 mV   1.86 mV  (1.5/0.3, hs_colmux)
+*   output latch input PMOS 0.018 x 16.5 mV 0.41; output reset pair 0.010 x 23.3 mV 0.32;
+*   lvt PMOS latch pair 0.010 x 18.4 mV 0.25; output latch input NMOS 0.002 x 55.5 mV 0.15;
+*   mux NMOS 0.006 x 9.6 mV 0.08; XN/XP reset pair 0.002 0.06; unselected mux PMOS 0.002 0.02 mV;
+*   tail, precharge pull-ups and equaliser 0.000
+* root sum 6.58 mV. Measured at tt: 7.24 mV over 50 samples on the extracted column (the locked
+* draw), and 4.74, 6.11 and 7.63 mV over seeds 1 to 3 on the schematic, 6.32 mV pooled over 150.
+* Each sample's own thresholds (read back by hand with ngspice's show ... delvto, not a committed
+* script) times these shares give back its trip point (correlation 0.978 schematic, 0.990 extracted
+* with a slope of 1.035): the shares hold, and the extracted column's are about 3 % larger. The input pair and the NMOS latch pair hold 91 % of the variance.
+* Shares: `signoff sim signoff/habsense.toml offset --corner tt --schematic --samples 0 --out
+* /tmp/offset/schem0`, then `python3 scripts/offset_shares.py /tmp/offset/schem0 --work
+* /tmp/offset/shares_schem`; sigmas: `signoff sim signoff/habsense.toml offset --corner tt
+* --samples 50 --out /tmp/offset/trim50` and the same with --schematic [--seed 2, 3].
+* Kit mismatch is threshold only, per device: nfet_01v8 sigma(Vt) = 3.356 mV um / sqrt(W L) x
+* (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999); pfet_01v8 5.856 mV um / sqrt(W L) and
+* pfet_01v8_lvt 10.89 mV um / sqrt(W L), with no size factors (the kit's combined models).
 * Energy: every read discharges XN, XP and the tail node and forms the input pair's channel, and
 * the reset recharges them from VDD; that is the largest term of the SA's share (energy bench, tt).
 
