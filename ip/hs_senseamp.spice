@@ -15,9 +15,10 @@
 *   tail, precharge pull-ups and equaliser 0.000
 * root sum 6.58 mV. Measured at tt: 7.24 mV over 50 samples on the extracted column (the locked
 * draw), and 4.74, 6.11 and 7.63 mV over seeds 1 to 3 on the schematic, 6.32 mV pooled over 150.
-* Each sample's own thresholds (read back by hand with ngspice's show ... delvto, not a committed
-* script) times these shares give back its trip point (correlation 0.978 schematic, 0.990 extracted
-* with a slope of 1.035): the shares hold, and the extracted column's are about 3 % larger. The input pair and the NMOS latch pair hold 91 % of the variance.
+* Each sample's own thresholds (ngspice's show ... delvto, read in runs outside the repository)
+* times these shares give back its trip point (correlation 0.978 schematic, 0.990 extracted with a
+* slope of 1.035): the shares hold, and the extracted column's are about 3 % larger. The input
+* pair and the NMOS latch pair hold 91 % of the variance.
 * Shares: `signoff sim signoff/habsense.toml offset --corner tt --schematic --samples 0 --out
 * /tmp/offset/schem0`, then `python3 scripts/offset_shares.py /tmp/offset/schem0 --work
 * /tmp/offset/shares_schem`; sigmas: `signoff sim signoff/habsense.toml offset --corner tt
@@ -28,15 +29,16 @@
 * Energy: every read discharges XN, XP and the tail node and forms the input pair's channel, and
 * the reset recharges them from VDD; that is the largest term of the SA's share (energy bench, tt).
 
-* tail: 2/0.15, chosen on the extracted column from 1/0.3, 2/0.3 and 2/0.15 (doc/notes/sa-tail-choice.md):
-* the tail sets the SA's own phase (SAE to the first output at VDD/2): 0.13 to 0.29 ns over the
-* corners with 2/0.15 against 0.26 to 0.63 ns with 1/0.3, and the slowest sense delay falls from
-* 0.99 to 0.63 ns (ss, 105 C; sense benches, samples 0). It costs 7.2 fJ a read (802.6 against
-* 795.4 fJ, energy bench, tt); 2/0.3 cost 22 fJ and is slower. Offset sigma over the same 50 draws
-* at tt: 7.24 mV with 2/0.15, 7.20 with 2/0.3 (paired, correlation 1.000), 7.10 with 1/0.3 (a
-* different draw: the extraction orders the devices differently), so the tail buys speed, not offset.
-* Reads at 1 mV still resolve at every corner (regen)
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* tail: 1/0.25, the strongest tail that leaves fast mode no slower than low power
+* (doc/notes/sa-tail-choice.md). The tail sets the SA's own phase (SAE to its first output at
+* VDD/2), low power: 0.245 to 0.580 ns over the corners against 0.262 to 0.634 with 1/0.3, the
+* slowest sense delay 0.935 ns against 0.992 (ss, 105 C), 2.7 fJ a read less (792.7 against
+* 795.4 fJ, tt) and 0.08 mV less offset sigma on the same 50 draws (7.00 against 7.08 mV,
+* paired); extracted column. Stronger tails are faster still (2/0.15: 0.130 to 0.290 ns, 0.627 ns
+* slowest, 7 fJ more) but each makes fast mode slower than low power at 105 C, most at 1 mV with
+* DOUT falling (2/0.15: -1.47 %, 1/0.2: -0.08 %; 1/0.25: +0.06 % at worst, every corner, 1 to
+* 70 mV, both edges)
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * input pair, written as its drawn fingers (a cross-quad: two rows, AABB over BBAA, each pair of
 * like fingers on a shared drain, an off dummy at each row end) because

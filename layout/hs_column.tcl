@@ -6,7 +6,7 @@ array set size {
     equal   {sky130_fd_pr__pfet_01v8 0.42 0.15}
     muxp    {sky130_fd_pr__pfet_01v8 1.5  0.3}
     muxn    {sky130_fd_pr__nfet_01v8 0.42 1}
-    tail    {sky130_fd_pr__nfet_01v8 2    0.15}
+    tail    {sky130_fd_pr__nfet_01v8 1    0.25}
     input   {sky130_fd_pr__nfet_01v8 3    0.15 4}
     latchn  {sky130_fd_pr__nfet_01v8 4  0.35}
     latchp  {sky130_fd_pr__pfet_01v8_lvt 1 0.35}

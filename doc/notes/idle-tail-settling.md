@@ -9,12 +9,12 @@ Cause: in reset the SA's tail device is off and its tail node floats. A read pul
 it the node charges back up through the input pair, whose gates (the bitlines, precharged) and
 drains (XN, XP, reset to VDD) sit at VDD, in weak inversion, so it slows as it rises. Column 0's
 tail was at 1.22 V 20 ns after the read, 1.40 V at 2 us and 1.44 V at 10 us. The slice's mean
-current, from a run by hand of the same deck with low power held for 10 us (/tmp/sheet/idle_probe,
+current, from a plain ngspice run of the same deck with low power held for 10 us (/tmp/sheet/idle_probe,
 ngspice -b probe.sp on the cells of /tmp/sheet/idle_try2): 26.6 nA over 1-1.5 us, 25.6 over
 1.5-2 us, 24.4 over 3-5 us, 24.0 over 5-7.5 us, 23.97 over 7.5-10 us. This is the circuit, not
 the bench: the idle current after a read depends on how long ago the read was.
 
-A second fault on the way: with a 5 ns largest step (the run by hand; the bench took 2 ns to make
+A second fault on the way: with a 5 ns largest step (the plain ngspice run; the bench took 2 ns to make
 microseconds affordable) the trapezoidal rule rang by +-167 uA from one step to the next on the
 slice's ammeter. The means held (200-300 ns: 41.015 nA with 0.1 ns steps, 40.978 nA with 5 ns;
 1.5-2 us: 25.646 nA with 2 ns and with 5 ns), but a single sample was meaningless.

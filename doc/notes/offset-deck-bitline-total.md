@@ -1,7 +1,7 @@
 # The offset deck carried 280 fF a bitline
 
 Symptom: the offset deck (scripts/offset.py) lumped 250 fF on each bitline on top of the extracted
-column's own load, while the sense benches total 250 fF. Run by hand with the deck's new
+column's own load, while the sense benches total 250 fF. Run outside the bench with the deck's new
 calibration (20 fC out of each line in turn, less its drift; extracted column, tt, nominal,
 /tmp/offset/oldload), the old deck's selected lines held 279.8 and 280.2 fF and its unselected
 lines 256.5 and 256.2 fF.
