@@ -13,12 +13,12 @@ XEMAN EMA_N EMA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XN1 N1 IN S1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=1
 XS1 S1 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.0943 as=0.1885 pd=0.94 ps=1.88 m=1
-* 6 fF gate load, in inversion over the timed half of the swing; sets td with the stack.
-* W=0.75 (was 1) trims the weak cell's differential at fs, the worst corner, to about 10 % over
-* the 70 mV row (slice 78.5 mV, sedelay 81.2 mV; were 85.3 and 88.7): each read's bitlines
-* swing less before SAE, 18.6 fJ less a read at tt (doc/notes/col-energy-margin.md)
-XC1 VSS N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
-* 10 fF more through a transmission gate when EMA = 1, 44 to 55 % on td over the five corners
+* 5 fF gate load, in inversion over the timed half of the swing; sets td with the stack.
+* W=0.63 (was 1) trims the weak cell's differential at fs, the worst corner, to about 10 % over
+* the 70 mV row (slice 77.1 mV, sedelay 81.2 mV; were 85.3 and 88.7) with the control's buf_4
+* drivers: each read's bitlines swing less before SAE (doc/notes/col-energy-margin.md)
+XC1 VSS N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 m=1
+* 10 fF more through a transmission gate when EMA = 1, 46 to 57 % on td over the five corners
 * (40 to 49 % with the former 8 fF)
 XT1N N1 EMA E1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 XT1P N1 EMA_N E1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
@@ -32,7 +32,7 @@ XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
 XP3 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XN3 N3 N2 S3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=1
 XS3 S3 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.0943 as=0.1885 pd=0.94 ps=1.88 m=1
-XC3 VSS N3 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+XC3 VSS N3 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 m=1
 XT3N N3 EMA E3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 XT3P N3 EMA_N E3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 XCE3 VSS E3 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=1

@@ -53,8 +53,10 @@ export PRE_CTS_TCL = {ROOT}/flow/pre_cts.tcl
 # output buffers from the buf family: the default picks clkdlybuf4s15_1, a delay cell that would
 # slow the clock nets to PRE_N and SAE and is never resized there (3 ns edges into 0.15 pF at
 # slow). The inputs are not buffered: CLK and DLY switch every cycle, and a buffer in front of
-# them would add its own switching to every read
-export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_8
+# them would add its own switching to every read. buf_4 (was buf_8): the flow keeps the cell
+# named here whatever set_load says, and on the measured loads (PRE_N 0.10 pF, SAE 0.066 pF)
+# buf_8's own switching was a fifth of each drive's energy (doc/notes/col-energy-margin.md)
+export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_4
 """
 
 # Worst slack of every timed end. A latch whose data comes while it is open borrows that time, and
