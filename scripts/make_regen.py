@@ -135,6 +135,21 @@ def deck(cycles=CYCLES, en_fall=EN_FALL, tag_of=regen_tag,
         lines += ["* the 1 mV reads resolve inside their window in both modes, both DOUT edges",
                   ".meas tran correct_1mv param='" + " * ".join(f"ok_{tag}" for tag in near_trip) +
                   "'"]
+    # fast mode's gain over low power at each differential and edge, in percent of the low-power
+    # delay, and the least of them: fast mode may never be the slower (design review R5-2)
+    gains = []
+    for tag in judged:
+        mode, rest = tag.split("_", 1)
+        if mode == "fast" and f"lp_{rest}" in judged:
+            gains.append(f"gain_{rest}_pct")
+            lines.append(f".meas tran gain_{rest}_pct param='100 * (d_lp_{rest} - d_fast_{rest}) / "
+                         f"d_lp_{rest}'")
+    if gains:
+        least = gains[0]
+        for gain in gains[1:]:
+            least = f"min({least}, {gain})"
+        lines += ["* the least gain of fast mode over every differential and edge",
+                  f".meas tran gain_min_pct param='{least}'"]
     lines += [".meas tran correct param='" + " * ".join(f"ok_{tag}" for tag in judged) + "'",
               ".end"]
     return lines
