@@ -344,6 +344,32 @@ def slice_measures(reads):
     return lines
 
 
+def restore_measures(cycles):
+    """The precharge's restore after the last write: every bitline at the next CLK rise.
+
+    The write driver pulls one line of each pair to VSS; the pair's pull-ups and equaliser have
+    the precharge phase (CLK low, 5 ns) to bring it back before the read's wordline opens.
+    restore_mv is the written lines' worst deficit under VDD as CLK rises, restore_pair_mv the
+    worst difference left between a pair's two lines, which the read then senses through."""
+    last = max(index for index, cycle in enumerate(cycles) if cycle[0] == "write")
+    row = cycles[last][1]
+    at = rise(last + 1)
+    lines = ["* restore after the last write: each pair's written (low) and high line as the next",
+             "* read's CLK rises; deficit of the written line under VDD and the pair's difference"]
+    deficits, differences = [], []
+    for pair in range(PAIRS):
+        # D = 1 pulls BLB low (hs_wrdrv)
+        low, high = ("blb", "bl") if stored(row, pair) else ("bl", "blb")
+        lines.append(f".meas tran rlo{pair} find v({low}{pair}) at={at:.3f}n")
+        lines.append(f".meas tran rhi{pair} find v({high}{pair}) at={at:.3f}n")
+        deficits.append(f"(vdd - rlo{pair})")
+        differences.append(f"(rhi{pair} - rlo{pair})")
+    lines.append(f".meas tran restore_mv param='1000 * {nested('max', deficits)}'")
+    lines.append(f".meas tran restore_pair_mv param='1000 * {nested('max', differences)}'")
+    lines.append("")
+    return lines
+
+
 def nested(function, terms):
     """max(a, max(b, ...)) as ngspice's two-argument functions need."""
     if len(terms) == 1:
@@ -545,7 +571,7 @@ def main():
     # slice bench
     lines = header_lines("Read-path slice, write and read in both modes", "slice")
     body, reads, stop = stimulus(SLICE_CYCLES, with_writes=True)
-    lines += body + slice_measures(reads)
+    lines += body + slice_measures(reads) + restore_measures(SLICE_CYCLES)
     lines += [f".tran 20p {stop:.3f}n", ".end"]
     write(os.path.join(ROOT, "benches", "slice.sp"), lines)
 

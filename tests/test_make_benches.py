@@ -114,3 +114,18 @@ def test_committed_benches_are_the_scripts():
         assert handle.read() == "\n".join(benches.idle_bench(slice_text())) + "\n"
     with open(os.path.join(ROOT, "benches", "slice.sp")) as handle:
         assert "sa_share_min_pct" in handle.read()
+
+
+def test_restore_takes_the_line_each_last_write_pulled_low():
+    lines = benches.restore_measures(benches.SLICE_CYCLES)
+    # the last write is cycle 1 (row 1); the next CLK rise is the first read's, 22 ns
+    at = benches.rise(2)
+    for pair in range(benches.PAIRS):
+        bit = benches.stored(1, pair)
+        low, high = ("blb", "bl") if bit else ("bl", "blb")
+        assert f".meas tran rlo{pair} find v({low}{pair}) at={at:.3f}n" in lines
+        assert f".meas tran rhi{pair} find v({high}{pair}) at={at:.3f}n" in lines
+    assert any(line.startswith(".meas tran restore_mv param='1000 * max(") for line in lines)
+    assert any(line.startswith(".meas tran restore_pair_mv param='1000 * max(") for line in lines)
+    with open(os.path.join(ROOT, "benches", "slice.sp")) as handle:
+        assert "restore_pair_mv" in handle.read()
