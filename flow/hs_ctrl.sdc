@@ -36,10 +36,12 @@ set_false_path -from [get_ports dly]
 # Loads of the column: PRE_N drives 48 precharge gates and their wire, SAE eight sense amplifiers
 # and the row gates, each select 16 mux gates of eight columns and its wire. PRE_N and SAE are
 # measured: the charge that each net draws on its rising edge, over VDD, in the energy bench at tt
-# on the eight extracted columns with the slice's wire estimates (99.4 fF and 66.0 fF;
-# doc/notes/col-energy-margin.md). They were 0.15 and 0.10 pF, estimates.
+# on the eight extracted columns with the slice's wire estimates: 99.5 fF and 58.5 fF with the SA's
+# 1/0.25 tail, 66.0 fF on SAE with the former 2/0.15 (note "Energy per read with margin, outside
+# the sense amplifier", section "Loads of PRE_N and SAE, measured"). They were 0.15 and 0.10 pF,
+# estimates.
 set_load 0.100 [get_ports pre_n]
-set_load 0.066 [get_ports sae]
+set_load 0.059 [get_ports sae]
 set_load 0.05 [get_ports {s0 s0_n s1 s1_n}]
 set_load 0.01 [get_ports fbb_en]    ;# one gate of the well-bias generator
 
