@@ -7,9 +7,9 @@ array set size {
     muxp    {sky130_fd_pr__pfet_01v8 1.5  0.3}
     muxn    {sky130_fd_pr__nfet_01v8 0.42 1}
     tail    {sky130_fd_pr__nfet_01v8 1    0.25}
-    input   {sky130_fd_pr__nfet_01v8 3    0.15 4}
-    latchn  {sky130_fd_pr__nfet_01v8 4  0.35}
-    latchp  {sky130_fd_pr__pfet_01v8_lvt 1 0.35}
+    input   {sky130_fd_pr__nfet_01v8 2.5    0.25 4}
+    latchn  {sky130_fd_pr__nfet_01v8 4  0.25}
+    latchp  {sky130_fd_pr__pfet_01v8_lvt 0.7 0.35}
     reset   {sky130_fd_pr__pfet_01v8 0.42 0.15}
     decap   {sky130_fd_pr__pfet_01v8 4    5}
 }
