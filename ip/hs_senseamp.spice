@@ -3,29 +3,29 @@
 .subckt hs_senseamp INP INN SAE OUTP OUTN VNW VDD VSS
 * Offset budget, sigma referred to the input (DR-12), pair by pair: each side's share is the trip
 * shift over a +-5 mV source in series with that side's gates (offset deck, bisection to 0.02 mV,
-* tt, no mismatch, schematic column at these sizes with the 1/0.25 tail), and a pair gives
+* tt, no mismatch, schematic column at these sizes), and a pair gives
 * sqrt(share_a^2 + share_b^2) x one side's sigma(Vt), share x sqrt(2) x sigma(Vt) when equal:
-*   NMOS latch pair  0.994 x sqrt(2) x 3.55 mV   5.00 mV  (4/0.35)
-*   input pair       0.838 x sqrt(2) x 4.17 mV   4.94 mV  (four 3/0.15 fingers a side, 8.35 mV each;
-*                                                         one finger alone 0.209)
-*   mux PMOS         0.125 x sqrt(2) x 8.73 mV   1.54 mV  (1.5/0.3, hs_colmux)
-*   output reset pair 0.014 x 23.3 mV 0.45; lvt PMOS latch pair 0.014 x 18.4 mV 0.36; output
-*   latch input PMOS 0.014 x 16.5 mV 0.32; output latch input NMOS 0.002 x 55.5 mV 0.15; XN/XP
-*   reset pair 0.002 0.06; mux NMOS 0.002 0.03; unselected mux PMOS 0.002 0.02 mV;
+*   NMOS latch pair  0.645 x sqrt(2) x 4.53 mV   4.13 mV  (4/0.25)
+*   input pair       0.830 x sqrt(2) x 3.07 mV   3.60 mV  (four 2.5/0.25 fingers a side, 6.13 mV
+*                                                         each; one finger alone 0.207)
+*   mux PMOS         0.129 x sqrt(2) x 8.73 mV   1.59 mV  (1.5/0.3, hs_colmux)
+*   output reset pair 0.006 x 23.3 mV 0.19; output latch input PMOS 0.008 x 16.5 mV 0.18; output
+*   latch input NMOS 0.002 x 55.5 mV 0.15; lvt PMOS latch pair 0.002 x 22.0 mV 0.06; XN/XP reset
+*   pair 0.002 0.06; mux NMOS 0.002 0.03; unselected mux PMOS 0.002 0.02 mV;
 *   tail, precharge pull-ups and equaliser 0.000
-* root sum 7.23 mV; the NMOS latch pair and the input pair hold 94 % of the variance. The weaker
-* tail raised the latch pair's share (0.816 with 2/0.15, root sum 6.58 mV): the input pair
-* integrates at less gain before the latch takes over. Measured at tt: 6.55 mV over 150 samples
-* on the extracted column (its first 50, the locked draw, 7.00 mV) and 5.16 mV over 50 on the
-* schematic. At the 2/0.15 tail each sample's own thresholds (ngspice's show ... delvto, read in
-* runs outside the repository) times the shares gave back its trip point (correlation 0.978
-* schematic, 0.990 extracted with a slope of 1.035); not repeated at 1/0.25.
-* The NMOS latch pair at 4/0.5 raised the offset (6.16 against 5.16 mV on the same 50 schematic
-* draws, correlation 0.95) for 12 fJ more a read (doc/notes/sa-offset-spend.md).
+* root sum 5.72 mV (7.23 mV at the former 3/0.15 input fingers and 4/0.35 latch pair); the NMOS
+* latch pair and the input pair hold 92 % of the variance. The tail sets how much the input pair
+* gains before the latch takes over: the latch pair's share was 0.816 with a 2/0.15 tail and
+* 0.994 with 1/0.25 at the former sizes. Measured at tt: 5.23 mV over 150 samples on the
+* extracted column (its first 50, the locked draw, 4.82 mV) and 3.99 mV over 50 on the schematic.
+* At the former sizes and the 2/0.15 tail each sample's own thresholds (ngspice's show ... delvto,
+* read in runs outside the repository) times the shares gave back its trip point (correlation
+* 0.978 schematic, 0.990 extracted with a slope of 1.035); not repeated at these sizes.
 * Shares: `signoff sim signoff/habsense.toml offset --corner tt --schematic --samples 0 --out
-* /tmp/me/schem0`, then `python3 scripts/offset_shares.py /tmp/me/schem0 --work /tmp/me/shares`;
+* /tmp/me/schem0f`, then `python3 scripts/offset_shares.py /tmp/me/schem0f --work /tmp/me/sharesf`;
 * sigmas: `signoff sim signoff/habsense.toml offset --corner tt --samples 150 --out
-* /tmp/me/off150` and `... --schematic --samples 50 --out /tmp/me/ofs_base`.
+* /tmp/me/off150_c1p` and `... --schematic --samples 50 --out /tmp/me/ofs_c1p`
+* (doc/notes/sa-offset-spend.md).
 * Kit mismatch is threshold only, per device: nfet_01v8 sigma(Vt) = 3.356 mV um / sqrt(W L) x
 * (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999); pfet_01v8 5.856 mV um / sqrt(W L) and
 * pfet_01v8_lvt 10.89 mV um / sqrt(W L), with no size factors (the kit's combined models).

@@ -209,18 +209,22 @@ tap nsd $yTapC
 set yReset [expr {$yTapC + 0.205 + 0.3 + [W reset] / 2.0}]
 set ySAEr [expr {$yReset + [padreach reset]}]
 set gReset [reach reset]
-device reset [expr {$xOUTN - $gReset}] $yReset 0 topc 1 botc 0
+# the outer resets' drains keep the diffusion spacing to the inner ones' (a shorter latch
+# brings OUTN and OUTP inwards); their vias overlap the output wires
+set xRstN [expr {min($xOUTN, $xXN - 0.58)}]
+set xRstP [expr {max($xOUTP, $xXP + 0.58)}]
+device reset [expr {$xRstN - $gReset}] $yReset 0 topc 1 botc 0
 device reset [expr {$xXN + $gReset}] $yReset 0 topc 1 botc 0
 device reset [expr {$xXP - $gReset}] $yReset 0 topc 1 botc 0
-device reset [expr {$xOUTP + $gReset}] $yReset 0 topc 1 botc 0
+device reset [expr {$xRstP + $gReset}] $yReset 0 topc 1 botc 0
 
 # the two inner gates share a source, so their poly contacts join
 rect poly [expr {$xXN + $gReset}] [expr {$yReset + [W reset] / 2.0 + 0.08}] [expr {$xXP - $gReset}] [expr {$ySAEr + 0.165}]
 rect li [expr {$xXN + $gReset}] [expr {$ySAEr - 0.085}] [expr {$xXP - $gReset}] [expr {$ySAEr + 0.085}]
-foreach x [list [expr {$xOUTN - 2 * $gReset}] 2.5 [expr {$xOUTP + 2 * $gReset}]] {
+foreach x [list [expr {$xRstN - 2 * $gReset}] 2.5 [expr {$xRstP + 2 * $gReset}]] {
     rect m1 [expr {$x - 0.1}] $yTapC [expr {$x + 0.1}] $yReset
 }
-foreach x [list $xOUTN $xXN $xXP $xOUTP] { via1 $x $yReset }
+foreach x [list $xRstN $xXN $xXP $xRstP] { via1 $x $yReset }
 set wellC1 [expr {$ySAEr + 0.345}]
 rect nwell 0 $wellC0 $width $wellC1
 
@@ -357,10 +361,13 @@ if {$wIn <= 2.3} {
     # columns: pad tracks inside the outer ones, XN and XP over the TAIL strips beside
     # the drains, each reached from its drain in one row by a short step and in the
     # other by a long one
-    set xTrackN 1.12
+    # longer fingers would take the spines outwards: held at 1.05 um from the middle at most,
+    # still over the row, and the pad tracks keep metal2 spacing to the spines' wires and vias
+    # and to INP's and INN's wires outside them
+    set spine(XN) [expr {max(2.5 - 2 * $pIn, 1.45)}]
+    set spine(XP) [expr {$width - $spine(XN)}]
+    set xTrackN [expr {min(1.12, $spine(XN) - 0.35)}]
     set xTrackP [expr {$width - $xTrackN}]
-    set spine(XN) [expr {2.5 - 2 * $pIn}]
-    set spine(XP) [expr {2.5 + 2 * $pIn}]
     set drainOf(A) XN
     set drainOf(B) XP
     set highSpine $yRow0
@@ -598,7 +605,8 @@ rect m3 [expr {max($xTrackP, $xINP) + 0.165 + $gap}] $yP0 $xS1 $yP1
 rect m3 $xS0 $yP1 $xS1 $yN0
 rect m3 $xS0 $yN0 [expr {min($xTrackN, $xINN) - 0.165 - $gap}] $yN1
 rect m3 $xS0 $yN1 $xS1 [expr {$yTapF + 0.365}]
-foreach y [list $yTapA $yTapB $yTapF] { via1 2.5 $y; via2 2.5 $y }
+# the stack on the latch's lower tap sits 20 nm up, clear of the PMOS sources' via pads
+foreach y [list [expr {$yTapA + 0.02}] $yTapB $yTapF] { via1 2.5 $y; via2 2.5 $y }
 foreach x [list 0.65 [expr {$width - 0.65}]] { via1 $x $yTapE; via2 $x $yTapE }
 
 # ---------------------------------------------------------------- bitlines

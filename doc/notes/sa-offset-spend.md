@@ -45,13 +45,30 @@ candidate, `make layout`, then:
 | 8 | 3/0.25 | 3/0.2 | 1/0.35 | 4.28 mV | 0.99 | 750.39 fJ | -0.075 % (ff, 105 C) | not run | no: fast mode slower |
 | 9 | 4/0.25 | 2.5/0.2 | 1/0.35 | 4.55 mV | 1.00 | 741.91 fJ | +0.010 % (ff, -40 C) | not run | no: no margin on the gain |
 | 10 | 3/0.25 | 2.5/0.25 | 1/0.35 | 4.08 mV | 0.98 | 740.66 fJ | -0.141 % (ff, 105 C) | 0.356 to 0.442 ns | no: fast mode slower |
-| 11 | 4/0.25 | 2.5/0.25 | 0.7/0.35 | C1P_OFS | | 752.67 fJ | +0.046 % (ff, -40 C) | | |
-| 12 | 4/0.25 | 2.5/0.2 | 0.7/0.35 | C3P_OFS | | 738.72 fJ | +0.047 % (ff, -40 C) | | |
+| 11 | 4/0.25 | 2.5/0.25 | 0.7/0.35 | 3.99 mV | 0.99 | 752.67 fJ | +0.046 % (ff, -40 C) | in CI (below) | yes |
+| 12 | 4/0.25 | 2.5/0.2 | 0.7/0.35 | 4.62 mV | 1.00 | 738.72 fJ | +0.047 % (ff, -40 C) | not run | no: less offset bought |
 
 Offsets on the extracted column, 150 samples (the row offset_sigma_150): base 6.55 mV (its first
 50, the locked row's draw, 7.00 mV); attempt 5, 6.25 mV. The extracted draws pair only partly
 between candidates (correlation 0.37 for base against attempt 5: the extraction lists the devices
 in another order when a size changes), so the schematic's paired draws rank the candidates and the
-extracted 150 judge the one kept.
+extracted 150 judge the one kept. Attempt 11, 150 samples extracted (/tmp/me/off150_c1p): 5.23 mV;
+its thirds 4.82 (the locked row's 50), 5.00 and 5.64 mV.
 
-FIX
+## Fix
+
+Attempt 11: input fingers 2.5/0.25, NMOS latch pair 4/0.25, lvt PMOS pair 0.7/0.35. It spends the
+energy that the latch's length wins (and 3 fJ from the PMOS pair) on the input pair's length: the
+offset falls by 23 % on the paired schematic draws and to 5.23 mV over 150 extracted samples, and
+the energy to 752.7 fJ, 7.3 fJ under the 760 fJ row. Attempt 12 keeps 21 fJ under the row for
+0.6 mV more offset; the issue asks that what is left under 760 fJ be spent on the largest shares,
+so 11 is kept.
+
+The narrower PMOS pair is what lets the weaker input pair pass: it fights the outputs'
+common-mode fall less, and fast mode's least gain goes from -0.021 % (attempt 7) to +0.046 %. That
+gain is small at every size tried: at ff the forward bias buys fast mode almost nothing (design
+review R5-2), and the row fast_mode_not_slower holds only that it is never the slower.
+
+The 5 mV stretch row, on its 50 samples, reads 4.82 mV; over 150 samples the sigma is 5.23 mV, so
+a fresh 50-sample draw misses the stretch about half the time. It stays in signoff/pending with
+that figure.

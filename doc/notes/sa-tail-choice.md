@@ -66,4 +66,8 @@ corner, temperature, differential and edge. Against 1/0.3 it shortens the SA's p
 the same 50 draws. The larger speed of 2/0.15 is given up: its cost is fast mode slower than low
 power, which the issue rules out.
 
-At the committed design (the tail 1/0.25, the offset deck trimmed): OFFSET150
+With the 1/0.25 tail and the trimmed offset deck, 150 samples at tt on the extracted column gave
+6.55 mV (`signoff sim signoff/habsense.toml offset --corner tt --samples 150 --out /tmp/me/off150`);
+its first 50 samples gave 7.00 mV, the same as the 50-sample run, so the 150-sample row's first 50
+are the locked row's draw. The SA's pairs were then resized for offset with the tail kept
+(sa-offset-spend.md); the row fast_mode_not_slower now holds the tail's reason in CI.
