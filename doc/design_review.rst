@@ -230,8 +230,8 @@ Review of the drawn column
 Held after the specification's table stood on the drawn column, by reading its netlists, layout
 scripts and benches, and by runs outside CI: other mismatch draws, an energy split by ammeter and
 eight columns abutted. The cases below are the ones about the column as an array and about CI's
-budget; R4-1 to R4-3 (offset and energy margin, what fast mode buys) and F4-1 to F4-4 (the flash
-mode) belong to the work that follows.
+budget; R4-1 to R4-3 (offset and energy margin, what fast mode buys) stand in the next section,
+and F4-1, F4-2 and F4-4 (the flash mode) belong to the work that follows.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,71 @@ mode) belong to the work that follows.
        its own instead of the whole well bench. Each bench's CPU minutes stand in the review
        table (`make run-times`), and `.ci/run` prints its own CPU time.
      - the review table's run times; the CPU time that `.ci/run` prints
+
+Margin on offset and energy
+---------------------------
+
+The drawn column met the offset and energy rows only at their edge, and the two trade against each
+other through the input pair, the latch pairs, the mux and the tail. These cases, from the review
+of the drawn column (R4), its revised plan (F4) and the review of the eight-column array (R5), were
+worked one at a time: energy that costs no offset first, then the tail, then the offset from what
+the energy row leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-3
+     - The energy per read sat at 795 of 800 fJ (tt), with no margin for the tail, the offset or
+       the flash mode.
+     - high
+     - A project row at 760 fJ. Outside the SA: the delay line's starved-node load trimmed to the
+       weak cell's margin at fs, the PRE_N and SAE loads measured into the control's SDC and its
+       port buffers made buf_4 (col-energy-margin.md); the precharge pull-ups keep 2 um, which the
+       write restore at ss, -40 C needs (the slice now prints the restore). Inside the SA: the
+       NMOS latch pair at L 0.25, which costs no offset, and the lvt PMOS pair at 0.7 um. The
+       slice prints the SA's share of its bitlines' differential at SAE.
+     - row energy_margin (760 fJ, tt); the energy split by block in the review table; slice
+       figures sa_share_*_pct and restore_mv
+   * - R5-6
+     - The 1/0.3 tail set the SA's own phase (0.26 to 0.63 ns over the corners, extracted), and
+       its size was chosen without measuring offset or energy on the drawn column.
+     - high
+     - Eight tails drawn and run on the extracted column. Every tail stronger than 1/0.25 makes
+       fast mode slower than low power at 105 C (2/0.15: -1.47 % at ff, 1 mV); 1/0.25 is kept
+       (sa-tail-choice.md). The sense benches print the SA's phase, SAE to its first output at
+       VDD/2, beside the sense delay.
+     - sense benches (sa_phase_ns); rows fast_mode_not_slower, regen_near_trip,
+       model_integration_fast; fault sa_tail_drawn_long
+   * - R4-2, R5-2
+     - Fast mode buys a fraction of a percent at 70 mV and a little more at 1 mV, since the
+       StrongARM decides on its falling output through NMOS devices; a stronger tail or a weaker
+       input pair can make it the slower mode.
+     - medium
+     - The datasheet's table of sense delay at 1, 5, 20 and 70 mV in both modes, both DOUT edges,
+       with the gain. The near-trip bench prints each gain and the least; a row holds it at
+       0 % or more at every corner, -40 and 105 C, and the PMOS pair is sized so that it holds.
+     - row fast_mode_not_slower; the datasheet's gain table (scripts/gain_table.py)
+   * - R4-1
+     - The offset row held on its own draw only: other 50-sample draws gave 7.3 to 8.5 mV, so a
+       fresh draw missed 8 mV about one time in three.
+     - high
+     - A project row on 150 samples at 7.0 mV, whose first 50 are the locked row's draw. The
+       offset deck's bitlines total 250 fF as the sense benches' do, and it prints cbl_ff. Each
+       pair's share measured again at the new sizes (scripts/offset_shares.py) and written beside
+       the devices; the energy left under 760 fJ spent on the input pair's length
+       (sa-offset-spend.md).
+     - row offset_sigma_150
+   * - F4-3
+     - A wider mux PMOS passes more of the differential but raises the NMOS latch pair's share
+       (2/0.3 gave 8.6 mV), and the 720 fJ and 6.0 mV targets could not hold together.
+     - high
+     - Targets 760 fJ and 7.0 mV over 150 samples, met one at a time; the mux PMOS stays 1.5/0.3,
+       its width counted as an offset cost in the SA's share table.
+     - rows energy_margin and offset_sigma_150
+

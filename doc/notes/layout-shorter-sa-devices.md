@@ -16,8 +16,8 @@ spines outwards onto the pad tracks, which stood at a fixed 1.12 um.
 Fix (layout/hs_column.tcl): the outer reset devices keep their drains 0.58 um from XN's and XP's
 (their vias still overlap the output wires); the spines are held at 1.05 um from the middle at
 most and the pad tracks at 0.35 um outside them; the via stack on the latch's lower tap sits
-20 nm up. The earlier sizes give the same geometry as before (each rule is a min or max that
-they do not reach). After it DRC (KLayout and Magic), LVS and extraction pass on hs_column and
+20 nm up. At the earlier sizes the reset devices, spines and tracks stand where they stood
+(each rule is a min or max that those sizes do not reach); the via stack moves at any size. After it DRC (KLayout and Magic), LVS and extraction pass on hs_column and
 hs_columns8 (`signoff run signoff/hs_column.toml --only drc,lvs,pex`, and the same for
 hs_columns8); the column is 206.65 um2, 5.00 x 41.33 um (213.15 before: the shorter latch and
 input devices take 1.3 um of height).
