@@ -16,15 +16,16 @@
 * root sum 5.72 mV (7.23 mV at the former 3/0.15 input fingers and 4/0.35 latch pair); the NMOS
 * latch pair and the input pair hold 92 % of the variance. The tail sets how much the input pair
 * gains before the latch takes over: the latch pair's share was 0.816 with a 2/0.15 tail and
-* 0.994 with 1/0.25 at the former sizes. Measured at tt: 5.23 mV over 150 samples on the
-* extracted column (its first 50, the locked draw, 4.82 mV) and 3.99 mV over 50 on the schematic.
+* 0.994 with 1/0.25 at the former sizes. Measured at tt: 5.77 mV over 150 samples on the
+* extracted column (its first 50, the locked draw, 4.85 mV; 5.23 mV over another extraction's
+* draw, before layout-shorter-sa-devices.md) and 3.99 mV over 50 on the schematic.
 * At the former sizes and the 2/0.15 tail each sample's own thresholds (ngspice's show ... delvto,
 * read in runs outside the repository) times the shares gave back its trip point (correlation
 * 0.978 schematic, 0.990 extracted with a slope of 1.035); not repeated at these sizes.
 * Shares: `signoff sim signoff/habsense.toml offset --corner tt --schematic --samples 0 --out
 * /tmp/me/schem0f`, then `python3 scripts/offset_shares.py /tmp/me/schem0f --work /tmp/me/sharesf`;
 * sigmas: `signoff sim signoff/habsense.toml offset --corner tt --samples 150 --out
-* /tmp/me/off150_c1p` and `... --schematic --samples 50 --out /tmp/me/ofs_c1p`
+* /tmp/me/off150_fin` and `... --schematic --samples 50 --out /tmp/me/ofs_c1p`
 * (doc/notes/sa-offset-spend.md).
 * Kit mismatch is threshold only, per device: nfet_01v8 sigma(Vt) = 3.356 mV um / sqrt(W L) x
 * (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999); pfet_01v8 5.856 mV um / sqrt(W L) and
@@ -50,7 +51,7 @@ XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 p
 * 2.5/0.25 fingers (were 3/0.15): the longer gate lowers each finger's sigma(Vt) from 8.35 to
 * 6.1 mV and the narrower one the drains that XN and XP discharge each read; with the latch pair
 * at 4/0.25 and the 0.7 um PMOS pair, offset 3.99 against 5.16 mV on the same 50 schematic draws
-* and 5.23 mV over 150 extracted (6.55 before), 752.7 fJ a read against 764.5 (tt, extracted).
+* and 5.77 mV over 150 extracted (6.55 before), 752.4 fJ a read against 764.5 (tt, extracted).
 * 3/0.2 gave 4.12 mV for 765.6 fJ, 3/0.25 3.61 mV for 782.1 fJ; 2.5 um with the 1 um PMOS pair
 * made fast mode 0.02 % slower than low power at ff, 105 C (doc/notes/sa-offset-spend.md)
 XINP1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.25 W=2.5 nf=1 ad=0.3625 as=0.4533 pd=2.79 ps=3.862 m=1

@@ -122,6 +122,17 @@ def header_lines(title, script_note):
             ".include ../ip/hs_slice.spice", ""]
 
 
+def slice_instance(subckt):
+    """The slice's instance on the bench's nets, each DOUT with its 10 fF next stage."""
+    bitlines = " ".join(f"bl{j}" for j in range(PAIRS))
+    bitlines_b = " ".join(f"blb{j}" for j in range(PAIRS))
+    outputs = " ".join(f"dout{k}" for k in range(COLUMNS))
+    return (["* the slice, each DOUT with its 10 fF next stage",
+             f"XS clk rst_n mode ema csel wlt {bitlines}",
+             f"+ {bitlines_b}", f"+ {outputs} sae vdd_slice 0 {subckt}"] +
+            [f"CDOUT{k} dout{k} 0 10f" for k in range(COLUMNS)] + [""])
+
+
 def stimulus(cycles, with_writes):
     lines = []
     stop = rise(len(cycles))
@@ -213,15 +224,7 @@ def stimulus(cycles, with_writes):
         lines.append("")
 
     # the slice
-    bitlines = " ".join(f"bl{j}" for j in range(PAIRS))
-    bitlines_b = " ".join(f"blb{j}" for j in range(PAIRS))
-    outputs = " ".join(f"dout{k}" for k in range(COLUMNS))
-    lines += ["* the slice, each DOUT with its 10 fF next stage",
-              f"XS clk rst_n mode ema csel wlt {bitlines}",
-              f"+ {bitlines_b}", f"+ {outputs} sae vdd_slice 0 hs_slice"]
-    for k in range(COLUMNS):
-        lines.append(f"CDOUT{k} dout{k} 0 10f")
-    lines.append("")
+    lines += slice_instance("hs_slice")
 
     # initial state
     lines += ["* start from the generator's fast-mode operating point: MODE register at 1,",
@@ -501,15 +504,7 @@ def idle_bench(slice_text):
         lines.append(f"CBLB{pair} blb{pair} 0 {{clump}}")
     lines.append("")
 
-    bitlines = " ".join(f"bl{j}" for j in range(PAIRS))
-    bitlines_b = " ".join(f"blb{j}" for j in range(PAIRS))
-    outputs = " ".join(f"dout{k}" for k in range(COLUMNS))
-    lines += ["* the slice, each DOUT with its 10 fF next stage",
-              f"XS clk rst_n mode ema csel wlt {bitlines}",
-              f"+ {bitlines_b}", f"+ {outputs} sae vdd_slice 0 hs_slice_idle"]
-    for k in range(COLUMNS):
-        lines.append(f"CDOUT{k} dout{k} 0 10f")
-    lines.append("")
+    lines += slice_instance("hs_slice_idle")
 
     first = [stored(0, 2 * k) for k in range(COLUMNS)]
     lines += ["* cells hold their data; DOUT starts opposite to the read, which must flip it"]

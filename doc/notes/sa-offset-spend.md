@@ -53,14 +53,17 @@ Offsets on the extracted column, 150 samples (the row offset_sigma_150): base 6.
 between candidates (correlation 0.37 for base against attempt 5: the extraction lists the devices
 in another order when a size changes), so the schematic's paired draws rank the candidates and the
 extracted 150 judge the one kept. Attempt 11, 150 samples extracted (/tmp/me/off150_c1p): 5.23 mV;
-its thirds 4.82 (the locked row's 50), 5.00 and 5.64 mV.
+its thirds 4.82 (the locked row's 50), 5.00 and 5.64 mV. Its layout then needed the fixes of
+layout-shorter-sa-devices.md, which reorder the extraction's devices and so draw anew: 5.77 mV
+over 150 (/tmp/me/off150_fin, thirds 4.85, 5.67 and 6.51 mV; correlation with the earlier draw
+0.07) and 752.37 fJ (/tmp/me/en_fin), fast mode's least gain +0.044 % (/tmp/me/regen_fin).
 
 ## Fix
 
 Attempt 11: input fingers 2.5/0.25, NMOS latch pair 4/0.25, lvt PMOS pair 0.7/0.35. It spends the
 energy that the latch's length wins (and 3 fJ from the PMOS pair) on the input pair's length: the
-offset falls by 23 % on the paired schematic draws and to 5.23 mV over 150 extracted samples, and
-the energy to 752.7 fJ, 7.3 fJ under the 760 fJ row. Attempt 12 keeps 21 fJ under the row for
+offset falls by 23 % on the paired schematic draws and to 5.2 and 5.8 mV over two draws of 150
+extracted samples, and the energy to 752.4 fJ, 7.6 fJ under the 760 fJ row. Attempt 12 keeps 21 fJ under the row for
 0.6 mV more offset; the issue asks that what is left under 760 fJ be spent on the largest shares,
 so 11 is kept.
 
@@ -69,6 +72,6 @@ common-mode fall less, and fast mode's least gain goes from -0.021 % (attempt 7)
 gain is small at every size tried: at ff the forward bias buys fast mode almost nothing (design
 review R5-2), and the row fast_mode_not_slower holds only that it is never the slower.
 
-The 5 mV stretch row, on its 50 samples, reads 4.82 mV; over 150 samples the sigma is 5.23 mV, so
-a fresh 50-sample draw misses the stretch about half the time. It stays in signoff/pending with
+The 5 mV stretch row, on its 50 samples, reads 4.85 mV; over 150 samples the sigma is 5.77 mV, so
+a fresh 50-sample draw misses the stretch more often than not. It stays in signoff/pending with
 that figure.
