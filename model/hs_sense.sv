@@ -12,7 +12,7 @@
 // own terms. Each term is linear in temperature and supply about 27 C and 1.8 V. The parameters
 // come from scripts/model_bench.py, which fits them to the extracted column at each corner; the
 // defaults below are its fit at the typical corner (`signoff sim signoff/habsense.toml model
-// --corner tt` on the column of commit c1052c4, 2026-12-25; worst error there 1.5 %).
+// --corner tt` on the column of commit 36b7fd2, 2026-12-26; worst error there 2.3 %).
 // DOUT takes the sign of dv (1 when INP is above INN) t_sense after SAE rises and holds it until
 // the next read resolves; |dv| under DV_MIN_MV is taken as DV_MIN_MV, the smallest differential
 // the model is judged at.
@@ -23,33 +23,33 @@ module hs_sense #(
     parameter real V_REF_MV  = 100.0,  // reference swing of the log term, mV
     parameter real DV_MIN_MV = 1.0,    // smallest |dv| the model is taken to, mV
     // fast mode, DOUT rises
-    parameter real T_INT_FAST_RISE_NS = 6.1507e-01,
-    parameter real T_INT_T_FAST_RISE_NS = 7.3084e-04,
-    parameter real T_INT_V_FAST_RISE_NS = -6.8802e-01,
-    parameter real TAU_FAST_RISE_NS = 5.6606e-02,
-    parameter real TAU_T_FAST_RISE_NS = 8.6724e-05,
-    parameter real TAU_V_FAST_RISE_NS = -8.6745e-02,
+    parameter real T_INT_FAST_RISE_NS = 5.4154e-01,
+    parameter real T_INT_T_FAST_RISE_NS = 4.9594e-04,
+    parameter real T_INT_V_FAST_RISE_NS = -6.5509e-01,
+    parameter real TAU_FAST_RISE_NS = 4.4399e-02,
+    parameter real TAU_T_FAST_RISE_NS = 8.6974e-05,
+    parameter real TAU_V_FAST_RISE_NS = -7.0887e-02,
     // fast mode, DOUT falls
-    parameter real T_INT_FAST_FALL_NS = 5.2344e-01,
-    parameter real T_INT_T_FAST_FALL_NS = 8.8663e-04,
-    parameter real T_INT_V_FAST_FALL_NS = -5.3066e-01,
-    parameter real TAU_FAST_FALL_NS = 6.1116e-02,
-    parameter real TAU_T_FAST_FALL_NS = 9.1784e-05,
-    parameter real TAU_V_FAST_FALL_NS = -9.0206e-02,
+    parameter real T_INT_FAST_FALL_NS = 4.5067e-01,
+    parameter real T_INT_T_FAST_FALL_NS = 6.5363e-04,
+    parameter real T_INT_V_FAST_FALL_NS = -4.9671e-01,
+    parameter real TAU_FAST_FALL_NS = 4.7323e-02,
+    parameter real TAU_T_FAST_FALL_NS = 8.7813e-05,
+    parameter real TAU_V_FAST_FALL_NS = -7.4879e-02,
     // low-power mode, DOUT rises
-    parameter real T_INT_LP_RISE_NS = 6.1605e-01,
-    parameter real T_INT_T_LP_RISE_NS = 7.3990e-04,
-    parameter real T_INT_V_LP_RISE_NS = -6.8833e-01,
-    parameter real TAU_LP_RISE_NS = 5.7508e-02,
-    parameter real TAU_T_LP_RISE_NS = 8.0106e-05,
-    parameter real TAU_V_LP_RISE_NS = -9.4005e-02,
+    parameter real T_INT_LP_RISE_NS = 5.4183e-01,
+    parameter real T_INT_T_LP_RISE_NS = 5.0116e-04,
+    parameter real T_INT_V_LP_RISE_NS = -6.5505e-01,
+    parameter real TAU_LP_RISE_NS = 4.5186e-02,
+    parameter real TAU_T_LP_RISE_NS = 8.5412e-05,
+    parameter real TAU_V_LP_RISE_NS = -7.5587e-02,
     // low-power mode, DOUT falls
-    parameter real T_INT_LP_FALL_NS = 5.2422e-01,
-    parameter real T_INT_T_LP_FALL_NS = 8.9480e-04,
-    parameter real T_INT_V_LP_FALL_NS = -5.3025e-01,
-    parameter real TAU_LP_FALL_NS = 6.2336e-02,
-    parameter real TAU_T_LP_FALL_NS = 8.6024e-05,
-    parameter real TAU_V_LP_FALL_NS = -9.8392e-02,
+    parameter real T_INT_LP_FALL_NS = 4.5088e-01,
+    parameter real T_INT_T_LP_FALL_NS = 6.5888e-04,
+    parameter real T_INT_V_LP_FALL_NS = -4.9600e-01,
+    parameter real TAU_LP_FALL_NS = 4.8237e-02,
+    parameter real TAU_T_LP_FALL_NS = 8.6250e-05,
+    parameter real TAU_V_LP_FALL_NS = -8.0298e-02,
     parameter real UNUSED_NS = 0.0     // closes the list
 ) (
     input  logic sae,
