@@ -41,48 +41,55 @@ made it.
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.988 ns | ss, 105 C | 1.2 ns | column extracted | CI 14f5d31 |
-| sense delay, low power | 0.992 ns | ss, 105 C | 1.6 ns | column extracted | CI 14f5d31 |
-| offset sigma, 50 samples | 7.10 mV (mean -0.92 mV) | tt | 8 mV (stretch 5, missed) | column extracted | CI 14f5d31 |
-| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI 14f5d31 |
-| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI 14f5d31 |
-| energy per read and column | 795.4 fJ | tt | 800 fJ | column extracted | CI 14f5d31 |
-| read access | 1.725 ns | ss | 4.5 ns | column extracted | CI 14f5d31 |
-| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI 14f5d31 |
-| least differential at SAE, slice | 85.3 mV | fs | 70 mV | column extracted | CI 14f5d31 |
-| differential at SAE, delay-line bench | 88.8 mV (fs); 102.5 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI 14f5d31 |
-| bitline total, sense benches | 243.8 to 256.4 fF | fs, 105 C | 237.5 to 262.5 fF (project row) | column extracted | CI 14f5d31 |
-| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI 14f5d31 |
-| eight-column array, correct reads at 70 mV, both modes | all eight columns | every corner | all (project row) | array and generator extracted | CI 14f5d31 |
-| eight-column array, sense delay | 0.999 ns | ss | 1.2 ns (project row) | array and generator extracted | CI 14f5d31 |
-| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI 14f5d31 |
-| highest forward bias | 0.374 V | ff, 105 C | 0.40 V | schematic | CI 14f5d31 |
-| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI 14f5d31 |
-| well settling | 40.0 ns | sf, -40 C | 100 ns (target 50) | schematic | CI 14f5d31 |
-| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI 14f5d31 |
-| model against transistors, sense delay | 2.77 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI 14f5d31 |
-| model's integration time, fast mode, at 27 C and 1.8 V | 0.527 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI 14f5d31 |
-| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI 14f5d31 |
-| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.524 ns, 0.467 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI 14f5d31 |
-| DRC, LVS, extraction | pass: hs_column 213.15 um2 (5.00 um wide), hs_outlatch 27.88 um2 (5.00 um wide), hs_columns8 1928.2 um2, hs_wellbias 2247.4 um2 | - | - | layout | CI 14f5d31 |
+| sense delay, fast mode | 0.876 ns | ss, 105 C | 1.2 ns | column extracted | CI bc6cecc |
+| sense delay, low power | 0.878 ns | ss, 105 C | 1.6 ns | column extracted | CI bc6cecc |
+| the SA's own phase, SAE to its first output at VDD/2 | 0.211 to 0.528 ns | ss, 105 C | - | column extracted | CI bc6cecc |
+| offset sigma, 50 samples (the locked draw) | 4.85 mV (mean -1.46 mV) | tt | 8 mV (stretch 5, met on this draw) | column extracted | CI bc6cecc |
+| offset sigma, 150 samples | 5.77 mV (mean -0.30 mV) | tt | 7.0 mV (project row) | column extracted | CI bc6cecc |
+| correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI bc6cecc |
+| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI bc6cecc |
+| fast mode's least gain over low power, 1 to 70 mV, both edges | +0.044 % | ff, -40 C | at least 0 % (project row) | column extracted | CI bc6cecc |
+| energy per read and column | 752.4 fJ | tt | 800 fJ; 760 fJ (project row) | column extracted | CI bc6cecc |
+| read access | 1.659 ns | ss | 4.5 ns | column extracted | CI bc6cecc |
+| slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI bc6cecc |
+| least differential at SAE, slice | 75.3 mV | fs | 70 mV | column extracted | CI bc6cecc |
+| differential at SAE, delay-line bench | 80.3 mV (fs); 97.1 mV at 3 sigma over 50 samples (tt) | fs | 70 mV | column extracted | CI bc6cecc |
+| bitline total, sense benches | 243.7 to 256.4 fF | fs, 105 C | 237.5 to 262.5 fF (project row) | column extracted | CI bc6cecc |
+| column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI bc6cecc |
+| eight-column array, correct reads at 70 mV, both modes | all eight columns | every corner | all (project row) | array and generator extracted | CI bc6cecc |
+| eight-column array, sense delay | 0.922 ns | ss | 1.2 ns (project row) | array and generator extracted | CI bc6cecc |
+| forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI bc6cecc |
+| highest forward bias | 0.371 V | ff, 105 C | 0.40 V | schematic | CI bc6cecc |
+| lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI bc6cecc |
+| well settling | 39.7 ns | sf, -40 C | 100 ns (target 50) | schematic | CI bc6cecc |
+| generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI bc6cecc |
+| model against transistors, sense delay | 4.17 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI bc6cecc |
+| model's integration time, fast mode, at 27 C and 1.8 V | 0.453 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI bc6cecc |
+| control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI bc6cecc |
+| control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.689 ns, 0.481 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI bc6cecc |
+| DRC, LVS, extraction | pass: hs_column 206.65 um2 (5.00 um wide), hs_outlatch 27.88 um2 (5.00 um wide), hs_columns8 1876.2 um2, hs_wellbias 2247.4 um2 | - | - | layout | CI bc6cecc |
 
-CI 14f5d31 is `.ci/run` on a clean clone of commit 14f5d31 (2026-12-25) with an empty HOME, which
-ran `signoff run` whole on signoff/habsense.toml, signoff/hs_column.toml and
-signoff/hs_columns8.toml: SIGNOFF PASS on all three with the locked limits compared, in 19 minutes
-on 8 cores and 117.7 CPU-minutes in all (the CPU time that `.ci/run` prints); held to two cores,
-the same run took 54 minutes (CI 7900183 in doc/review.md). Every bench's CPU minutes are in
-doc/review.md. Against the earlier runs (CI 688ed5a, CI c407abe) the sense benches'
-bitlines are trimmed to 250 fF with the extracted column, the bitline tracks stop at their last
-via, and the well generator's mismatch row runs on a short deck of its own; the figures moved by
-a few picoseconds and millivolts. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C,
-ff at -40 C and 1.98 V, and the generator's resistors against its devices) are in
-doc/crossings.md: 78 of 78 results met, run on de35967 with the hand-placed control cells of that
-time. They were not run again for the array or the trimmed bitlines. The datasheet
-(doc/datasheet.md) gives typical values and plots; doc/review.md answers the design reviews case
-by case.
+CI bc6cecc is `.ci/run` on a clean clone of commit bc6cecc (2026-12-26) with an empty HOME, held
+to two cores (`taskset -c 0,1`), which ran `signoff run` whole on signoff/habsense.toml,
+signoff/hs_column.toml and signoff/hs_columns8.toml: SIGNOFF PASS on all three with the locked
+limits compared, in 58 min 46 s of wall time and 111.5 CPU-minutes (the CPU time that `.ci/run`
+prints). Every bench's CPU minutes are in doc/review.md. Against CI 14f5d31 (commit 14f5d31,
+2026-12-25) the SA's tail is 1/0.25 and its pairs are resized (input fingers 2.5/0.25, NMOS latch
+4/0.25, lvt PMOS pair 0.7/0.35), the delay line is trimmed and the control's drivers are sized to
+their measured loads (doc/notes/sa-tail-choice.md, doc/notes/sa-offset-spend.md,
+doc/notes/col-energy-margin.md); three project rows hold the margin: energy_margin (760 fJ),
+offset_sigma_150 (7.0 mV over 150 samples, whose first 50 are the locked row's) and
+fast_mode_not_slower. The crossing corners (ss at 105 C, fs at -40 C, sf at 105 C, ff at -40 C and
+1.98 V, and the generator's resistors against its devices) are in doc/crossings.md: 78 of 78
+results met, run on de35967, with the control cells of that time (before the flow's netlist). They were not run
+again for the array, the trimmed bitlines or the resized SA. The datasheet (doc/datasheet.md)
+gives typical values, the gain of fast mode over low power, the idle current and plots;
+doc/review.md answers the design reviews case by case.
 
-What is open stands in signoff/pending: the offset stretch row, 7.10 mV against 5 mV (CI 14f5d31;
-the 8 mV limit is met), after the attempts of doc/notes/sa-offset-attempts.md.
+What is open stands in signoff/pending: the offset stretch row holds on its own 50 samples
+(4.85 mV) but not over 150 (5.77 mV against 5 mV; the 8 mV limit and the 7.0 mV project row are
+met), and the delay line's bench at fs under mismatch gives 66.96 mV at mean less three sigma
+against the 70 mV target (the row is at tt, 97.1 mV, met; doc/notes/sedelay-fs-mismatch-margin.md).
 
 ## Using the slice
 
@@ -91,7 +98,7 @@ the 8 mV limit is met), after the attempts of doc/notes/sa-offset-attempts.md.
 | CLK | in | 10 ns cycle, high 5 ns; precharge while low, sense while high |
 | RST_N | in | low: well tie on, CSEL latch and MODE register cleared |
 | MODE | in | 1 fast (forward-biased well), 0 low power; registered on CLK fall |
-| EMA | in | 1 adds about 40 % to the sense-enable delay for extra read margin |
+| EMA | in | 1 adds 46 to 57 % to the sense-enable delay for extra read margin |
 | CSEL | in | pair select of the 2:1 mux: followed while CLK is low, held while CLK is high |
 | WLT | in | wordline timing from the row decoder; starts the delay line |
 | BL0..BL15, BLB0..BLB15 | inout | bitline pairs, pair 2k and 2k+1 on column k |

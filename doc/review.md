@@ -27,6 +27,9 @@ Runs named below:
 - **CI 14f5d31**: `.ci/run` on a clean clone of commit 14f5d31 with an empty HOME, 2026-12-25:
   `signoff run` whole on signoff/habsense.toml, signoff/hs_column.toml and signoff/hs_columns8.toml,
   SIGNOFF PASS on all three with the locked limits compared, on an otherwise idle 8-core machine.
+- **CI bc6cecc**: `.ci/run` on a clean clone of commit bc6cecc with an empty HOME, held to two
+  cores with `taskset -c 0,1`, 2026-12-26: `signoff run` whole on the three configurations,
+  SIGNOFF PASS on all three with the locked limits compared, in 58 min 46 s.
 - **crossings 31bcb6d**, **crossings de35967**: `make crossings` (scripts/crossings.py) on those
   commits; the second is doc/crossings.md. It ran with the drawings of the generator and the output
   latch, the column bench and hs_column.toml still uncommitted, which none of its benches read.
@@ -75,7 +78,7 @@ doc/design_review.rst keeps its ten cases with their fixes:
 | R3-4, the delay line's own spread was left out of the slice | sedelay bench: weak cell right after a mux switch, rows sedelay_differential (every corner) and sedelay_differential_3sigma (50 samples at tt, mismatch in the delay line and cells together) | 85.3 mV worst (fs); mean less three sigma 98.3 mV over 50 samples at tt; at fs, 71.8 mV (not a row, before the flow's netlist) | CI 688ed5a; sed-fs de35967 | met; thin at the 3-sigma edge at fs |
 | R3-5, the plan lagged the first cut | plan revised; datasheet plot of delay against differential in both modes | - | - | done |
 | R3-6, SAE = DLY AND CLK is a clock gate to static timing | flow/hs_ctrl.sdc declares the gate an exception (set_false_path from DLY, with its reason), gives PRE_N 0.15 pF and SAE 0.1 pF; bench flow takes rtl/hs_ctrl.sv through the stock OpenROAD flow (sky130hd) at its slow and fast corners with a 5 % derate | setup slack 0.524 ns, hold slack 0.467 ns, 0 routing violations; no clock tree (flow/pre_cts.tcl: CLK clocks two state cells) | CI 688ed5a | met; the slice and energy benches simulate the flow's netlist, ip/hs_ctrl.spice, which `signoff run` rebuilds and compares |
-| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 795.7 fJ, extracted, with the flow's netlist of the control logic (792.2 fJ with the hand-placed cells, CI ec6a487; 869.1 fJ at the first extraction) | CI 688ed5a | met, 4 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ; the datasheet splits it by block |
+| R3-7, energy margin | dummies off on VSS, input fingers 3/0.15, wire estimates only outside the drawn columns, energy bench on the extraction (doc/notes/col-energy-extracted.md) | 795.7 fJ, extracted, with the flow's netlist of the control logic (792.2 fJ with the earlier hand-written control netlist, CI ec6a487; 869.1 fJ at the first extraction) | CI 688ed5a | met, 4 fJ of margin: the 1.5/0.3 mux PMOS and 4/0.35 latch pair that keep the differential at the SA took 17 fJ; the datasheet splits it by block |
 | R3-8, faults that a refit or a schematic patch cannot show | the layout fault patches layout/hs_column.tcl and fails LVS; the delay-line fault fails sedelay_differential; the unresolved read in hs_slice's wiring fails function_typical; the model's fault (SA tail drawn at L=0.6, layout script and schematic together) fails the project row model_integration_fast, a fitted parameter held to its budget, while the refitted model still agrees; the logic's fault (MODE on CLK rise) fails logic_bench | faults 4 of 4 (habsense), 1 of 1 (hs_column) | CI 688ed5a | met |
 | R3-9, the offset bench's VNW source | offset, column, regen and wellbias benches take VNW from hs_wellbias (the offset command lists hs_column, hs_wellbias and hs_outlatch) | offset sigma 7.12 mV | CI ec6a487 | done |
 | R3-10, pairs as drawn | input pair as eight 3/0.15 fingers (a cross-quad of two rows, AABB over BBAA, an off dummy at each row end), one instance a finger in hs_senseamp; budget in its comments | offset sigma 7.12 mV, mean -0.91 mV, trip points -22.2 to +14.7 mV (50 samples, tt, extracted) | CI ec6a487 | met (8 mV); the 5 mV stretch is missed |
@@ -95,14 +98,46 @@ Also asked by the issue that drew the column:
 ## The review of the drawn column (R4)
 
 doc/design_review.rst keeps the cases of this review that concern the column as an array and CI's
-budget. R4-1 to R4-3 (offset and energy margin, the gain of fast mode) and F4-1 to F4-4 (the flash
-mode) are not built yet; their figures stand in the rows above and in the datasheet as they are.
+budget; R4-1 to R4-3 (offset and energy margin, the gain of fast mode) stand in the next section
+with F4-3 and R5-6. F4-1, F4-2 and F4-4 (the flash mode) are not built yet.
 
 | case | shown by | figure | run | status |
 |---|---|---|---|---|
 | R4-4, eight columns did not abut, the latch did not fit under its column, dead bitline metal, the cross-quad called ABBA | signoff/hs_columns8.toml: DRC (KLayout and Magic) and LVS of eight columns and their latches abutted at 5.00 um; rows columns8_correct_read and columns8_sense_delay on the extracted array; fault columns8_vss_sheet_short_of_sides; extraction of the column's bitlines (doc/notes/layout-array-abutment.md) | DRC and LVS pass, hs_columns8 1928.2 um2 (40.00 x 48.21 um); on the array extracted, every read of all eight columns right at every corner, sense delay 0.598 (ff) to 0.999 ns (ss); the fault is caught by m3.3cd (14 places); bitline wiring 3.3 to 3.9 fF a line, from 8.8 to 11.1 | CI 14f5d31 | met. hs_outlatch is 5.00 x 5.575 um under its column; the comments in hs_senseamp and hs_column.tcl call the pair a cross-quad; the well decap's note and comment give the 4/5 device, which holds the well rows (0.374 V peak, 0.268 V least, 40.0 ns settling; schematic generator, extracted columns) |
 | R4-5, the sense benches carried 270 fF a bitline | rows sense_fast_bitline and sense_lp_bitline (doc/notes/bench-bitline-total.md) | column extracted: 243.8 (sf, -40 C) to 256.4 fF (fs, 105 C); tt 249.6 / 250.3 fF at -40 / 105 C; column bench 244.1 to 256.6 fF, array bench 244.0 to 256.6 fF, slice 250.1 fF and delay-line bench 250.1 fF at tt | CI 14f5d31; slice and sedelay at tt by `signoff sim` on a5b680c | met. The offset bisection's deck (scripts/offset.py) still lumps 250 fF on each bitline with the column's own load on top; it was not trimmed, as its figure is a trip point, not a timing |
 | F4-5, the planned work would pass CI's 120 minutes on a 2-core machine | the CPU time that `.ci/run` prints; each bench's CPU minutes below (`make run-times`); the well generator's mismatch row on its own short deck (benches/wellbias_mismatch.sp), which gives the full bench's fbb_v to seven digits on each sample compared | 117.7 CPU-minutes for the whole of CI (115.2 user, 2.5 system), against about 143 before; wellbias with its mismatch row 20.7 CPU-minutes, from about 49 | CI 14f5d31 | met for the work built so far: 82 CPU-minutes are left under 200 for the margin, flash and slice work |
+
+## Margin on offset and energy (R4-1 to R4-3, F4-3, R5-2, R5-6)
+
+Worked one at a time, as the plan's "Margin" asks: energy that costs no offset first (the delay
+line, the control's drives; the precharge and the generator had no room), then the tail, then the
+offset from what the energy row left. Runs: **CI bc6cecc** (below, the one whole CI of this work,
+held to two cores); **sim** runs are `signoff sim` on the commits named in the notes, each in its
+own folder (their commands are in the notes).
+
+| case | shown by | figure | run | status |
+|---|---|---|---|---|
+| R4-3, energy sat at 795 of 800 fJ | row energy_margin (760 fJ, tt); the split below; doc/notes/col-energy-margin.md (attempts A to E and P0 to P8 outside the SA) and doc/notes/sa-offset-spend.md (attempts 1 to 12 inside it) | 752.37 fJ at tt (energy_per_read and energy_margin); 764.46 fJ with everything outside the SA done and nothing left there: the precharge pull-ups need their 2 um for the write restore (6.2 mV left at ss, -40 C; 12.4 mV with 1.8 um for 2.9 fJ), the generator has no room in its rows (-5.6 fJ moved the peak forward bias to 0.3994 V of 0.40) | CI bc6cecc; sim runs in the notes | met: 7.6 fJ under 760 after three attempts outside the SA and twelve inside it |
+| R4-3, the SA's share of its bitlines' differential | the slice prints sa_share_one_pct, sa_share_zero_pct and sa_share_min_pct at SAE | least of each slice's reads: 75.2 % at tt, 76.2 % ss, 73.4 % ff, 66.7 % sf, 78.9 % fs | CI bc6cecc | shown; the rest is held on the mux's and the SA's input capacitance when SAE rises |
+| R5-6, the tail set the SA's own phase; its size was chosen without runs on the drawn column | eight tails drawn and run on the extracted column (doc/notes/sa-tail-choice.md); the sense benches print sa_phase_ns beside delay_ns; rows fast_mode_not_slower, regen_near_trip, model_integration_fast; fault sa_tail_drawn_long | every tail stronger than 1/0.25 makes fast mode slower than low power at 105 C (2/0.15 -1.47 %, 1/0.2 -0.08 %); 1/0.25 kept: SA phase 0.211 to 0.528 ns over the corners at the final sizes (sense_lp) (0.262 to 0.634 ns with 1/0.3), slowest sense delay 0.878 ns, ss, 105 C (0.992 ns with 1/0.3); the model's integration time 0.366 to 0.453 ns against its 0.60 ns budget; the fault (tail at L 0.6) is caught | CI bc6cecc; the scan as sim runs on 1b4ed95 with the tail changed | met |
+| R4-2 and R5-2, what fast mode buys, and that it is never slower | row fast_mode_not_slower (regen.gain_min_pct at least 0 %, every corner at -40 and 105 C); the datasheet's gain table (scripts/gain_table.py on the run) | least gain +0.044 % (ff, -40 C); at 70 mV 0.04 to 0.21 %, at 1 mV 0.2 to 2.3 % (the datasheet's table) | CI bc6cecc | met, with no margin to speak of: the forward bias buys fast mode a fraction of a percent, and the 0.7/0.35 lvt PMOS pair is what keeps the gain above zero with the longer input pair (sa-offset-spend.md) |
+| R4-1, the offset held on its own draw only | row offset_sigma_150 (150 samples, 7.0 mV); the offset deck's bitlines total 250 fF (cbl_ff); each pair's share measured again at the new sizes (scripts/offset_shares.py) and written beside the devices | 5.77 mV over 150 samples (mean -0.30 mV), whose first 50 are the locked row's draw: signoff runs the 150 samples once and judges the 50-sample rows (offset_sigma, offset_sigma_stretch) on samples 1 to 50, 4.85 mV (mean -1.46 mV); shares: NMOS latch pair 4.13 mV, input pair 3.60, mux PMOS 1.59, the rest under 0.2 each, root sum 5.72 mV | CI bc6cecc; shares sim on b09d84b's sizes | met; the 5 mV stretch row holds on its 50 samples but not over 150 (signoff/pending) |
+| F4-3, the mux PMOS's width is an offset cost | the share table in hs_senseamp's comments | the mux PMOS (1.5/0.3) is the third share, 1.59 mV; it stays as it is | sim on b09d84b's sizes | met: targets 760 fJ and 7.0 mV met one at a time |
+
+Energy by block at tt, fast mode, per read and column (fJ). The design: `make read-plots
+RUN="CI bc6cecc"` on the cells of CI bc6cecc (one ammeter a block in a copy of the slice; its total
+equals the bench's). The finer split of the column and the control, from plain ngspice runs of the
+energy deck with more ammeters, was run at the 764.46 fJ design before the SA's pairs were resized
+(doc/notes/col-energy-margin.md) and not again:
+
+| block | tail 2/0.15, before the work (sim, col-energy-margin.md) | tail 1/0.25, the work outside the SA done (sim) | the design (CI bc6cecc) |
+|---|---|---|---|
+| sense column | 597.3 | 577.4 (bitline restore 317.5, SA reset of XN, XP, OUTP, OUTN 235.3, PMOS latch pair 24.6) | 565.4 |
+| control logic, one eighth | 98.7 | 82.5 (PRE_N buffer 45.9, SAE and2 and buffer 31.6, the rest 5.0) | 82.5 |
+| output latch | 49.1 | 48.8 | 48.8 |
+| well-bias generator, one eighth | 42.3 | 42.4 | 42.4 |
+| delay line, one eighth | 15.2 | 13.3 | 13.4 |
+| per read and column | 802.5 | 764.5 | 752.4 |
 
 ## Findings from the runs
 
@@ -111,13 +146,13 @@ project's to change, so each stands here with what it needs.
 
 | finding | shown by | figure | run | status |
 |---|---|---|---|---|
-| F-1, the forward-biased PMOS pair barely speeds the read: in this NMOS-input StrongARM the falling output decides, through NMOS devices, and the pair turns on only near VDD/2, where the output latch takes over | sense_fast against sense_lp; a delay split and eleven pair sizes by hand (doc/notes/sa-fbb-benefit.md) | fast mode 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %); no pair size gave more than 1 % | CI af09c05; hand runs in the note | open: every locked row is met in both modes, but the plan's premise does not hold here. A 10 % gain needs a plan change: bias on the NMOS latch pair (the sense amplifier thesis, section 4.2, biases its pull-down NMOS), or a topology whose regenerating devices sit in the biased well. The output latch's PMOS in VNW gave about 4 % by hand |
+| F-1, the forward-biased PMOS pair barely speeds the read: in this NMOS-input StrongARM the falling output decides, through NMOS devices, and the pair turns on only near VDD/2, where the output latch takes over | sense_fast against sense_lp; a delay split and eleven pair sizes run outside the benches (doc/notes/sa-fbb-benefit.md) | fast mode 0.433 against 0.435 ns at tt (0.6 % quicker), 0.647 against 0.651 ns at ss, 105 C (0.6 %); no pair size gave more than 1 % | CI af09c05; the note's plain ngspice runs | open: every locked row is met in both modes, but the plan's premise does not hold here. A 10 % gain needs a plan change: bias on the NMOS latch pair (the sense amplifier thesis, section 4.2, biases its pull-down NMOS), or a topology whose regenerating devices sit in the biased well. The output latch's PMOS in VNW gave about 4 % by hand |
 | F-2, the output latch's load on OUTP and OUTN depended on its held bit (NAND latch), a history-dependent offset of +-4.8 mV | offset bisection with Q = 0 and Q = 1 held (doc/notes/sa-outlatch-held-state.md) | now within the 0.2 mV step | sim offset, tt | fixed: input inverters and a NOR latch |
-| F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split by hand (doc/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
+| F-3, the SA resized for offset raised the energy per read to 846 fJ | energy bench, per-block split from plain ngspice runs (doc/notes/col-energy-over.md) | 750.1 fJ | CI af09c05 | fixed by resizing; the bitline restore (about 333 fJ) is the largest term left |
 | F-4, the well settled in 84.5 ns at sf, -40 C, over the plan's 50 ns; the power-up figure had counted the bench's 50 ns supply ramp | wellbias (doc/notes/well-settle-slow.md, well-powerup-settle-measure.md) | settle_ns at most 45.1 ns (ss, 105 C) | CI af09c05 | fixed; row well_startup_target holds the 50 ns |
 | F-5, the plan's forward-bias slope and spread targets are missed while the limit holds | wellbias at -40, 27, 105 C | +0.18 mV/K at tt; ff 28 mV over tt at 27 C | CI af09c05 | open against the plan's targets only (DR-11) |
 | F-6, the drawn column's wiring pushed the energy per read over the limit (869 fJ) | energy bench on the extraction (doc/notes/col-energy-extracted.md) | 792.2 fJ after three changes | CI ec6a487 | fixed |
-| F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run by hand, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; slice least differential 102.0 mV at ff, 83.8 mV at fs, no errors (CI ec6a487) |
+| F-7, the SA inputs lag the bitlines through the mux, and the first read after a mux switch sees 69.2 mV at SAE at ff (62.8 mV at sf, 105 C) | slice with extra measures run as plain ngspice decks, MODE held at 1 (doc/notes/col-mux-lag-extracted.md) | bitlines 125.7 mV apart, SA inputs 68.3 mV; the same read without a switch 103 mV | CI 5384d62; crossings 31bcb6d | fixed in de35967: hs_ctrl takes CSEL in a latch open in CLK low, so the selects switch during the precharge; slice least differential 102.0 mV at ff, 83.8 mV at fs, no errors (CI ec6a487) |
 | F-8, the drawn column adds its own bitline wiring and devices to the 250 fF of the rows | cbl_ff printed by the benches | 239.9 to 276.8 fF over every bench and corner | CI ec6a487 | fixed (R4-5): each bench's lumped capacitance is trimmed so that the line totals 250 fF with the extracted column; sense benches 243.8 to 256.4 fF (CI 14f5d31) |
 
 ## What kind "models" does not check
@@ -125,7 +160,7 @@ project's to change, so each stands here with what it needs.
 signoff's kind "models" judges each row's figure as printed. It does not check the three things
 below, so they are shown here.
 
-- **Every corner ran.** spec/values.csv of CI 14f5d31 holds 442 figures: tt 252, ss 47, ff 47, sf 48, fs 48. Every row
+- **Every corner ran.** spec/values.csv of CI bc6cecc holds 455 figures: tt 258, ss 50, ff 49, sf 50, fs 48. Every row
   with a bench ran at all five corners (sense and well rows also at their temperatures), except
   energy_per_read, function_typical (tt by the specification) and the mismatch rows (50 samples at tt).
   The model bench ran at all five corners; the logic and flow benches have no process corner
@@ -134,12 +169,12 @@ below, so they are shown here.
 - **ip/ holds only kit devices and kit cells.** `grep -hE '^\s*[A-Za-z]' ip/*.spice` less .subckt,
   .ends, .param and .include lines gives 9 C lines and 144 X lines; the X lines name only the
   project's own blocks and sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and
-  sky130_fd_sc_hd cells (and2_1, buf_8, dfrtn_1, dlxtp_1, dlygate4sd3_1, inv_4, nand2_1: the flow's
+  sky130_fd_sc_hd cells (and2_1, buf_4, dfrtn_1, dlxtp_1, dlygate4sd3_1, inv_4, nand2_1: the flow's
   netlist of hs_ctrl). The C lines are the nine estimated wire loads in hs_slice, marked as such.
-  No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit 14f5d31.
+  No V, I, E, F, G, H, B, S or W element stands in ip/. Run on commit bc6cecc.
 - **Each script's figure comes from a simulation.** scripts/offset.py runs ngspice in pipe mode on
   $SIGNOFF_HEADER and $SIGNOFF_NETLIST, keeps one mismatch draw through the search (alterparam and
-  reset), and logs every decision with OUTP and OUTN in command.log (each of the 50 CI samples has its
+  reset), and logs every decision with OUTP and OUTN in command.log (each of the 150 CI samples has its
   bisection there); it exits non-zero with no figure when ngspice fails, stops or prints nothing
   (tests/test_offset.py, with a stand-in simulator in tests/cases/). scripts/slice_report.py and
   scripts/plots.py only read a run's log or values.csv, and fail on a missing or garbled figure
@@ -230,7 +265,7 @@ one thread a run:
 | column (hs_column.toml) | 5 corners | 12.0 to 13.1 s (ngspice's own) |
 
 The slice and energy runs are longer than in CI 83a18a3 (225 to 246 s, 89 s): the control logic
-is now the flow's 14 kit cells with their buf_8 outputs rather than the hand-placed cells, and
+is now the flow's 14 kit cells with their buf_8 outputs rather than the earlier hand-written netlist's cells, and
 the runs shared the machine as said above; the two were not separated.
 
 Every bench in CI 14f5d31, from `make run-times` on that run's folders: ngspice's own elapsed
@@ -267,3 +302,36 @@ configurations, and every figure of spec/values.csv equal to CI 14f5d31's. Its r
 than on 8 busy cores (slice 188.3 to 234.0 s a corner), so the CPU minutes above are the upper
 figures. The well bench's mismatch row took about 49 CPU-minutes of the 143 before it moved to its
 short deck.
+
+**CI bc6cecc on 2 cores** (the margin work, issue "Margin on offset and energy"): `.ci/run` on a
+clean clone of commit bc6cecc with an empty HOME, held to two cores with `taskset -c 0,1`, the
+other six cores of the machine idle but for short single runs of this work pinned away from the
+two: **58 min 46 s of wall time** (`/usr/bin/time`; `.ci/run` printed 58 min), 111.5 CPU-minutes
+(109.2 user, 2.3 system, bash's `times`), SIGNOFF PASS on all three configurations with the
+locked limits compared; exit 0, under the 90 minutes that CI is held to. Each bench from `make
+run-times` on that run's folders (ngspice's own elapsed time, or the run folder's file times for
+the commands):
+
+| bench | configuration | runs in CI | time a run | CPU minutes |
+|---|---|---|---|---|
+| slice | habsense | 5 corners | 174.7 to 203.2 s | 15.7 |
+| sense_lp | habsense | 65 (corners and temperatures, 50 samples at tt) | 11.5 to 17.6 s | 14.8 |
+| wellbias | habsense | 15 (corners and temperatures) | 52.7 to 63.6 s | 14.7 |
+| sense_fast | habsense | 65 | 11.3 to 18.6 s | 14.3 |
+| offset | habsense | 150 samples at tt (the 50-sample rows judge samples 1 to 50) | 5.1 to 9.5 s | 14.2 |
+| sedelay | habsense | 55 (5 corners, 50 samples at tt) | 7.0 to 8.8 s | 6.8 |
+| model | habsense | 5 corners | 67.0 to 85.1 s | 6.2 |
+| wellbias_mismatch | habsense | 50 samples at tt | 5.1 to 6.1 s | 4.5 |
+| columns8 | hs_columns8 | 5 corners | 42.2 to 51.6 s | 3.9 |
+| regen | habsense | 10 (corners and temperatures) | 9.1 to 10.5 s | 1.7 |
+| energy | habsense | tt | 78.2 s | 1.3 |
+| column | hs_column | 5 corners | 13.2 to 13.9 s | 1.1 |
+| flow | habsense | 1 | 48.0 s | 0.8 |
+| logic | habsense | 1 | 0.1 s | 0.0 |
+| faults: column_unresolved_read (slice), sa_tail_drawn_long (model), sedelay_starving_too_wide (sedelay), ctrl_mode_on_clk_rise (logic) | habsense | 1, 5, 5, 1 | - | 3.0, 5.7, 0.6, 0.0 |
+
+The benches add up to 109.3 CPU-minutes, faults included; the spec check of habsense took 2864 s
+of wall time and its faults 386 s. The 150 offset samples add about 10 CPU-minutes to CI 14f5d31's
+50 (F5-3 priced them at 13). This file's documents were written after the run, on the commit that
+follows bc6cecc; that commit changes doc/, README.md and signoff/pending only, and CI was not run
+on it again.

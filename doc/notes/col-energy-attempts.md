@@ -4,7 +4,7 @@ Row energy_per_read (max 800 fJ, aim 760 fJ, tt, fast mode, 10 ns cycle), keepin
 (max 8 mV, stretch 5 mV), the sense delay (1.2 / 1.6 ns, target 0.9 ns at the slowest corner) and
 the slice rows. Start: 846.3 fJ, 4.12 mV, 0.72 / 0.73 ns (ss, 105 C); split in col-energy-over.md.
 
-Energy figures marked "copy" come from the energy deck run by hand with ngspice on a copy of
+Energy figures marked "copy" come from the energy deck run as a plain ngspice deck on a copy of
 build/signoff/habsense.sim.energy/spec/energy/tt/ with the cells edited and per-block ammeters
 added; the others from `signoff sim signoff/habsense.toml energy --corner tt`. Offset from
 `signoff sim signoff/habsense.toml offset --corner tt --samples 50`. Sense delay from
@@ -24,7 +24,7 @@ saved only its SAE load. Against the 4.12 mV start, the 96 fJ cost 0.32 mV of of
 
 ## Offset budget of the kept design
 
-Shares of a 10 mV gate shift at the trip point (the offset deck of scripts/offset.py run by hand on
+Shares of a 10 mV gate shift at the trip point (the offset deck of scripts/offset.py run outside the benches on
 the kept netlist, tt, no mismatch, output latch holding Q = 0, 0.2 mV bisection): input 0.80, NMOS
 latch 0.57, PMOS latch 0.02, mux PMOS 0.18, mux NMOS 0.00. The budget is in hs_senseamp's comments.
 

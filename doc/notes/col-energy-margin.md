@@ -165,3 +165,9 @@ the slice bench's measures changed); `signoff run` of the drawn column and the e
 (the column's layout is unchanged; the candidates' layouts were drawn with `make layout` in their
 copies only, and not checked for DRC or LVS); sedelay on the 1/0.25 tail (the delay line is
 unchanged since attempt D; the slice at fs above holds the weak cell's differential, 76.05 mV).
+
+What followed inside the SA (sa-offset-spend.md): the NMOS latch pair at 4/0.25 (9.7 fJ less, the
+same offset) and the lvt PMOS pair at 0.7/0.35 (3 fJ less) paid for input fingers of 2.5/0.25,
+and the energy bench gives 752.37 fJ at tt on the redrawn column (/tmp/me/en_fin), which meets
+energy_margin; the split by block at that design is in the review table, from `make read-plots`
+on the CI run's cells.

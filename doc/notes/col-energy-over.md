@@ -4,7 +4,7 @@ Symptom: `signoff sim signoff/habsense.toml energy --corner tt` gave 846.3 fJ pe
 over the specification's 800 fJ. It had been 696.9 fJ before the SA was resized for the offset row
 and the well-bias generator's fast-mode current rose from 12.5 to 19.5 uA.
 
-Cause: the energy deck was run by hand (ngspice, `set num_threads=1`) on a copy of the run folder
+Cause: the energy deck was run as a plain ngspice deck (`set num_threads=1`) on a copy of the run folder
 with a zero-volt ammeter in front of every block's supply, every cell of hs_ctrl, each precharge,
 the mux well, and the SA's three groups of reset and latch PMOS. Over the measured cycle (tt, one
 column plus one eighth of the shared blocks):
@@ -33,5 +33,5 @@ latch NOR PMOS 1.5 um. The energy bench gives 750.1 fJ, offset sigma 4.44 mV (st
 worst sense delay 0.65 ns (ss, 105 C). Attempts and checks: doc/notes/col-energy-attempts.md.
 
 Dropped: the XN and XP reset PMOS removed (X then precharges only to VDD less a threshold through
-the NMOS latch pair) saved 44 fJ on the same hand-run copy, but XN and XP started a read 38 mV
+the NMOS latch pair) saved 44 fJ on the same copy run outside the benches, but XN and XP started a read 38 mV
 apart, set by the previous result, so the decision would depend on the bit read before.

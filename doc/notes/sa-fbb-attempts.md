@@ -22,7 +22,7 @@ Each was run with `--out build/signoff/fbb.<attempt>.<bench>`. Gain is (lp - fas
 The kept row's delays were repeated with the same commands on the restored netlist (the same
 figures as the last CI run); its offset and energy are the last recorded ones
 (col-energy-attempts.md). Every run read correctly (correct = 1). Attempt 1 was the best of a
-sweep by hand (sa-fbb-benefit.md): L 0.15 gives the pfet a 0.66 V threshold instead of 0.90 V, so
+sweep outside the benches (sa-fbb-benefit.md): L 0.15 gives the pfet a 0.66 V threshold instead of 0.90 V, so
 the pair conducts earlier. Attempt 2 keeps the size and lowers the threshold far more than the well
 bias does (model vth 0.28 V against 0.90 V, tt, 27 C): the gain shrinks, so no threshold the well
 could give reaches the aim.

@@ -33,7 +33,7 @@ ss, 105 C, against 0.4346 and 0.6474 ns with it. As sized, the whole pair is wor
 
 ## Sizes tried
 
-All by hand, from the deck that `signoff sim` wrote for sense_fast at tt
+All plain ngspice runs, from the deck that `signoff sim` wrote for sense_fast at tt
 (build/signoff/habsense.sim.sense_fast/spec/sense_fast/tt/run.sp), copied with hs_senseamp edited.
 VEN was set to 0 for low power; for ss, 105 C the corner lines, `.temp` and vdd (1.62 V) were edited.
 Each ran with `ngspice -b -r`, and delay_ns was taken from the raw file. These hand decks read
@@ -55,7 +55,7 @@ within 2 ps of signoff's runs. Worst sense delay, fast / lp, tt 27 C:
 
 A larger pair loads the outputs and fights the common fall, and is slower in both modes (fast
 mode is even the slower one at 4/0.35). A lower threshold acts the same way. No size gives more
-than 1 % (2/0.15: 0.4273 / 0.4317 ns by hand, 0.4 % in signoff's run). Attempts:
+than 1 % (2/0.15: 0.4273 / 0.4317 ns outside the bench, 0.4 % in signoff's run). Attempts:
 sa-fbb-attempts.md.
 
 ## Cause
@@ -69,7 +69,7 @@ devices, not the PMOS pair.
 ## Fix
 
 None in hs_senseamp: the design is kept as it was. The largest PMOS lever on the path is the
-output latch: with all its PMOS in VNW (tried by hand on a copy, with a VNW port added to
+output latch: with all its PMOS in VNW (tried on a copy, with a VNW port added to
 hs_outlatch), fast mode read 0.4194 against 0.4366 ns at tt (3.9 %), and 0.6226 against 0.6502 ns
 at ss, 105 C (4.2 %). That is still short of 10 %. It would need a new port on hs_outlatch, and
 the generator would carry eight more wells. A 10 % gain needs a plan change: forward bias on the

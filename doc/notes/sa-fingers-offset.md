@@ -14,7 +14,7 @@ Fix: four fingers of 4/0.15 a side, ABBA with each unit two fingers on one drain
 area and energy, a width factor of 1.0625 x 1.093. Sigma 5.97 mV with the 2/0.3 tail and 6.17 mV with the kept 1/0.3 tail (50 samples, tt).
 The 8 mV limit holds with 25 % to spare; the 5 mV stretch is missed.
 
-Energy, by the energy deck run by hand (ngspice on a copy of the folder that
+Energy, by the energy deck run as a plain ngspice deck (on a copy of the folder that
 `signoff sim signoff/habsense.toml energy --corner tt` wrote, with hs_senseamp replaced), tt:
 
 | input pair | tail | PMOS latch | energy_fj | offset sigma (50 samples) |

@@ -3,7 +3,7 @@
 Symptom: at ss, -40 C, 1.62 V with 0.1 mV at the SA inputs, OUTP and OUTN sat at 0.70 and 0.58 V
 2 ns after SAE in low-power mode and DOUT kept its old bit for the whole 3.3 ns SAE window (the
 near-trip bench, benches/regen.sp from scripts/make_regen.py, with its 1 mV reads edited to
-0.1 mV, run by hand with ngspice on a copy of the folder that
+0.1 mV, run as a plain ngspice deck on a copy of the folder that
 `signoff sim signoff/habsense.toml regen --corner ss --samples 0` wrote). In fast mode the same read
 took 2.9 ns.
 
@@ -19,6 +19,6 @@ window at every corner and at both temperature ends. With the final sizes (sa-fi
 `signoff sim signoff/habsense.toml regen --corner C --samples 0` gives 1 mV reads of 1.01 / 1.04 ns
 (fast / low power) at ss, -40 C and 1.12 / 1.14 ns at ss, 105 C, the slowest of the five corners.
 
-The lvt pair costs 2.5 fJ a read (energy bench by hand, tt) and moved neither the 70 mV sense
+The lvt pair costs 2.5 fJ a read (energy deck outside the bench, tt) and moved neither the 70 mV sense
 delay nor the offset beyond the sampling spread (7.37 mV with it against 7.62 mV without, eight
 2/0.15 input fingers, 50 samples).

@@ -20,7 +20,7 @@ sense delay, and meets the architecture's 0.9 ns target at the slowest corner, w
 ## How the sizes were chosen
 
 Before the attempts, each candidate was judged by the share of a gate shift that reaches the trip point:
-the deck that scripts/offset.py writes, run by hand with ngspice on a copy of the netlist, tt, no
+the deck that scripts/offset.py writes, run as a plain ngspice deck on a copy of the netlist, tt, no
 mismatch, the output latch holding Q = 0, with a 10 mV source in series with one gate, and the same
 bisection (0.2 mV step). Shares (trip shift over 10 mV):
 

@@ -31,8 +31,8 @@ Root sum 6.58 mV; the input pair and the NMOS latch pair hold 91 % of the varian
 pair's share is 0.82, against 0.57 in the old budget at other sizes (not traced to one change): at
 these sizes it acts as a second input pair.
 sigma(Vt) is the kit's (libs.tech/combined/continuous): nfet_01v8 3.356 mV um / sqrt(W L) with
-size factors, pfet_01v8 5.856 and pfet_01v8_lvt 10.89 mV um / sqrt(W L) without. A hand check
-of 100 diode-connected devices each (seed 1, /tmp/offset/vtcheck/vt.sp) gave 8.20, 3.83, 15.28
+size factors, pfet_01v8 5.856 and pfet_01v8_lvt 10.89 mV um / sqrt(W L) without. A check of
+100 diode-connected devices each (seed 1, /tmp/offset/vtcheck/vt.sp) gave 8.20, 3.83, 15.28
 and 8.50 mV for the 3/0.15, 4/0.35, lvt 1/0.35 and 1.5/0.3 devices.
 
 Against measured sigmas at tt (`signoff sim signoff/habsense.toml offset --corner tt --samples 50`
@@ -44,11 +44,15 @@ with `--out /tmp/offset/trim50`, and with `--schematic` and `--seed 2`, `--seed 
 | schematic | seeds 1, 2, 3, 50 each | 4.74, 6.11, 7.63 mV |
 | schematic | the three pooled, 150 | 6.32 mV |
 
-The 4.74 mV draw is low by chance, not a wrong share: each sample's drawn thresholds, read back by
-hand with ngspice's `show all : delvto` (scratch scripts in /tmp/offset/vtcheck, not committed),
+The 4.74 mV draw is low by chance, not a wrong share: each sample's drawn thresholds, read back
+with ngspice's `show all : delvto` (scratch scripts in /tmp/offset/vtcheck, not committed),
 times the shares above give back its trip point with correlation 0.978 (predicted 4.70 mV for
 that draw); its input and latch differences came out small and anti-correlated (-0.28). On the
 extracted column the same shares predict the 50 trip points with correlation 0.990 and a slope of
 1.035, so the extracted shares are about 3 % larger, about 6.8 mV for the population.
 
 Not run: shares on the extracted column itself, shares at other corners, and the 150-sample row.
+
+The SA was later resized (input fingers 2.5/0.25, NMOS latch pair 4/0.25, lvt PMOS pair 0.7/0.35,
+tail 1/0.25; sa-offset-spend.md) and its shares measured again the same way: they stand in
+hs_senseamp's comments (root sum 5.72 mV). The table above is the 2/0.15 tail's.

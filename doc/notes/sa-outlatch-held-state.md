@@ -1,6 +1,6 @@
 # Output latch loads the SA outputs by its held state
 
-Symptom: with no mismatch (tt, the deck of scripts/offset.py run by hand on a copy of the netlist),
+Symptom: with no mismatch (tt, the deck of scripts/offset.py run as a plain ngspice deck on a copy of the netlist),
 the SA trip point was +4.79 mV with the output latch holding Q = 0 and -4.79 mV with Q = 1: an offset
 that follows the previous bit.
 
