@@ -15,9 +15,10 @@ loads outside the drawn columns. The output latch is drawn too, and eight column
 latches tile into an array that passes DRC and LVS and is simulated extracted in its own bench
 ("array extracted"). Each table names its run: **CI bc6cecc** is `.ci/run` on a clean clone of
 commit bc6cecc with an empty HOME, held to two cores (`taskset -c 0,1`), 2026-12-26 (`signoff run`
-on signoff/habsense.toml, signoff/hs_column.toml and signoff/hs_columns8.toml; SIGNOFF PASS on all three, the locked limits compared, in 58 min 46 s). **CI
-14f5d31** is the same on commit 14f5d31, 2026-12-25, before the SA's tail and pairs were resized
-(doc/notes/sa-tail-choice.md, doc/notes/sa-offset-spend.md).
+on signoff/habsense.toml, signoff/hs_column.toml and signoff/hs_columns8.toml; SIGNOFF PASS on all
+three, the locked limits compared, in 58 min 46 s). **CI 14f5d31** is the same on commit 14f5d31,
+2026-12-25, before the SA's tail and pairs were resized (doc/notes/sa-tail-choice.md,
+doc/notes/sa-offset-spend.md).
 
 ## Characteristics (CI bc6cecc)
 
