@@ -399,8 +399,8 @@ IDLE_STOP = 5400.0
 # averaging windows, each mode's last and the one before it, to show that it has settled. After a
 # read each SA's tail node, left floating by the tail device in reset, charges back up through the
 # input pair for microseconds, and the column's current falls with it: at tt the slice drew 55 nA
-# over 100-200 ns after the read, 25.6 nA over 1.5-2 us and 24.0 nA over 5-7.5 us (by hand, doc/
-# notes/idle-tail-settling.md). Low power idles 5 us; fast mode settles within 0.01 % in 200 ns
+# over 100-200 ns after the read, 25.6 nA over 1.5-2 us and 24.0 nA over 5-7.5 us (a plain
+# ngspice run, doc/notes/idle-tail-settling.md). Low power idles 5 us; fast mode settles within 0.01 % in 200 ns
 IDLE_LP = ((3000.0, 4000.0), (4000.0, 5000.0))
 IDLE_FAST = ((5200.0, 5300.0), (5300.0, 5400.0))
 IDLE_STEP = 0.1             # ns, print step
@@ -411,9 +411,10 @@ IDLE_BLOCKS = [("XCTRL", "ctrl"), ("XDELAY", "delay"), ("XWELL", "well"), ("XCOL
                ("XLAT", "lat")]
 
 
-def metered_slice(text, name="hs_slice_idle"):
+def metered_slice(text, name="hs_slice_idle", blocks=IDLE_BLOCKS):
     """ip/hs_slice.spice renamed, with the VDD pin of each block's instances on its own 0 V source
-    from VDD, so that the bench can read each block's share of the slice's supply current."""
+    from VDD, so that the bench can read each block's share of the slice's supply current.
+    blocks: (instance name prefix, key) pairs; scripts/read_plots.py passes its own."""
     lines, used = [], set()
     for line in text.splitlines():
         words = line.split()
@@ -422,7 +423,7 @@ def metered_slice(text, name="hs_slice_idle"):
                 raise ValueError(f"ip/hs_slice.spice defines {words[1]}, not hs_slice")
             line = line.replace("hs_slice", name, 1)
         elif words and words[0][0] in "Xx":
-            for prefix, key in IDLE_BLOCKS:
+            for prefix, key in blocks:
                 if words[0].upper().startswith(prefix):
                     if words[-3] != "VDD":
                         raise ValueError(f"{words[0]}: VDD is not its third pin from the end")
@@ -433,10 +434,10 @@ def metered_slice(text, name="hs_slice_idle"):
             else:
                 raise ValueError(f"{words[0]} of the slice belongs to no block")
         elif words and words[0].lower() == ".ends":
-            lines += [f"VA{key.upper()} VDD VDD_{key.upper()} 0" for _, key in IDLE_BLOCKS]
+            lines += [f"VA{key.upper()} VDD VDD_{key.upper()} 0" for _, key in blocks]
             line = f".ends {name}"
         lines.append(line)
-    missing = {key for _, key in IDLE_BLOCKS} - used
+    missing = {key for _, key in blocks} - used
     if missing:
         raise ValueError(f"blocks not found in the slice: {sorted(missing)}")
     return lines

@@ -22,6 +22,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import make_benches  # noqa: E402
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -49,25 +52,10 @@ class PlotError(Exception):
 
 def split_slice(text):
     """ip/hs_slice.spice with each block's VDD pin on its own node and ammeter."""
-    lines, used = [], set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            for prefix, key, _ in BLOCKS:
-                if words[0].upper().startswith(prefix):
-                    if words[-3] != "VDD":
-                        raise PlotError(f"{words[0]}: VDD is not its third pin from the end")
-                    words[-3] = f"VDD_{key.upper()}"
-                    used.add(key)
-                    line = " ".join(words)
-                    break
-            else:
-                raise PlotError(f"{words[0]} of the slice belongs to no block")
-        elif words and words[0].lower() == ".ends":
-            lines += [f"VA{key.upper()} VDD VDD_{key.upper()} 0" for _, key, _ in BLOCKS]
-        lines.append(line)
-    if used != {key for _, key, _ in BLOCKS}:
-        raise PlotError(f"blocks not found in the slice: {sorted({k for _, k, _ in BLOCKS} - used)}")
+    try:
+        lines = make_benches.metered_slice(text, "hs_slice", [(p, k) for p, k, _ in BLOCKS])
+    except ValueError as error:
+        raise PlotError(str(error)) from error
     return "\n".join(lines) + "\n"
 
 
