@@ -332,6 +332,6 @@ the commands):
 
 The benches add up to 109.3 CPU-minutes, faults included; the spec check of habsense took 2864 s
 of wall time and its faults 386 s. The 150 offset samples add about 10 CPU-minutes to CI 14f5d31's
-50 (F5-3 priced them at 13). This file's documents were written after the run, on the commit that
-follows bc6cecc; that commit changes doc/, README.md and signoff/pending only, and CI was not run
-on it again.
+50 (F5-3 priced them at 13). The documents were written after that run, and one refactor followed
+it (scripts/read_plots.py takes its metered slice from scripts/make_benches.py; the benches are
+written unchanged); CI was then run once more on the final commit, below.
