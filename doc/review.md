@@ -335,3 +335,12 @@ of wall time and its faults 386 s. The 150 offset samples add about 10 CPU-minut
 50 (F5-3 priced them at 13). The documents were written after that run, and one refactor followed
 it (scripts/read_plots.py takes its metered slice from scripts/make_benches.py; the benches are
 written unchanged); CI was then run once more on the final commit, below.
+
+**CI f9443d5 on 2 cores**, the final run: `.ci/run` on a clean clone of commit f9443d5 (bc6cecc
+with the documents and the refactor) with an empty HOME, held to two cores with `taskset -c 0,1`
+on the otherwise idle machine: **56 min 30 s of wall time** (`/usr/bin/time`; `.ci/run` printed
+56 min), 107.6 CPU-minutes (105.4 user, 2.2 system), SIGNOFF PASS on all three configurations with
+the locked limits compared, exit 0; the spec check of habsense took 2698 s and its faults 433 s.
+Its spec/values.csv equals CI bc6cecc's in every figure of all three configurations (sorted and
+compared line by line), so the figures above and in the datasheet hold for it. The commit after
+it changes doc/review.md and README.md only.
