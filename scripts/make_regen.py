@@ -129,6 +129,12 @@ def deck(cycles=CYCLES, en_fall=EN_FALL, tag_of=regen_tag,
                   f"val={{vdd/2}} td={PERIOD * cycle:g}n cross=1",
                   f".meas tran ok_{tag} param='(qs_{tag} {start} ? 1 : 0) * (qe_{tag} {end} ? 1 : 0)'",
                   f".meas tran delay_{tag}_ns param='1e9 * d_{tag}'",
+                  # the SA's own phase, SAE to its deciding output at VDD/2 (OUTN falls when
+                  # DOUT rises), and the output latch's share, the rest of the delay
+                  f".meas tran p_{tag} trig v(sae) val={{vdd/2}} rise={number} "
+                  f"targ v({'outn' if data else 'outp'}) val={{vdd/2}} td={PERIOD * cycle:g}n fall=1",
+                  f".meas tran phase_{tag}_ns param='1e9 * p_{tag}'",
+                  f".meas tran latch_{tag}_ns param='1e9 * (d_{tag} - p_{tag})'",
                   f".meas tran dv_{tag}_mv param='1e3 * abs(dv_{tag})'", ""]
     near_trip = [tag for tag in judged if tag.split("_")[1] == "1"]
     if len(near_trip) == 4:

@@ -160,7 +160,7 @@ the kit's leakage, most of it in the output latches at ff, 105 C.
 
 ## Layout
 
-hs_column is 5.00 um wide, two cell pitches, and 41.33 um tall. Its output latch, 5.00 x 5.575 um,
+hs_column is 5.00 um wide, two cell pitches, and 41.33 um tall (CI bc6cecc's layouts). Its output latch, 5.00 x 5.575 um,
 sits under it, and eight of each abut into hs_columns8 (layout/hs_columns8.tcl), 40.00 x 46.91 um.
 Every shared line joins by abutment: PRE_N, the selects, SAE, VNW, VDD and VSS cross each column
 on metal1, and VSS also on a metal3 sheet over the sense amplifiers. Each latch's inputs and
