@@ -74,7 +74,9 @@ to two cores (`taskset -c 0,1`), which ran `signoff run` whole on signoff/habsen
 signoff/hs_column.toml and signoff/hs_columns8.toml: SIGNOFF PASS on all three with the locked
 limits compared, in 58 min 46 s of wall time and 111.5 CPU-minutes (the CPU time that `.ci/run`
 prints). CI f9443d5, the same on the final commit (the documents and one refactor after
-bc6cecc), passed in 56 min 30 s with every figure equal. Every bench's CPU minutes are in
+bc6cecc), passed in 56 min 30 s with every figure equal; CI e2e1d02, a clean-clone run on 8 cores
+after the near-trip bench began to split each delay by stage, passed with every row's worst figure
+equal (doc/review.md). Every bench's CPU minutes are in
 doc/review.md. Against CI 14f5d31 (commit 14f5d31,
 2026-12-25) the SA's tail is 1/0.25 and its pairs are resized (input fingers 2.5/0.25, NMOS latch
 4/0.25, lvt PMOS pair 0.7/0.35), the delay line is trimmed and the control's drivers are sized to

@@ -91,6 +91,46 @@ At 70 mV fast mode buys 0.04 to 0.21 % here, and 0.2 to 2.3 % at 1 mV, most at t
 cold; the least gain over every corner, temperature, differential and edge is +0.044 % (ff,
 -40 C, row fast_mode_not_slower).
 
+### The delay by stage (CI e2e1d02)
+
+The same reads split into the SA's own phase (SAE at VDD/2 to its deciding output at VDD/2: OUTN
+falling when DOUT rises, OUTP when it falls) and the output latch's share (the rest, to DOUT at
+VDD/2), in ns; phase_*_ns and latch_*_ns of the near-trip bench, read from spec/regen/*/run.log
+of CI e2e1d02 (`.ci/run` on a clean clone of commit e2e1d02, 8 cores, SIGNOFF PASS on all three
+configurations, 18 min 58 s; no ../shared/lock beside that clone, so the lock was not compared
+there). Its delays equal CI bc6cecc's.
+
+| corner | dV | mode | DOUT rise: delay | SA phase | latch | DOUT fall: delay | SA phase | latch |
+|---|---:|---|---:|---:|---:|---:|---:|---:|
+| tt, 1.8 V, -40 C | 1 | fast | 0.687 | 0.391 | 0.295 | 0.606 | 0.404 | 0.202 |
+| tt, 1.8 V, -40 C | 1 | low power | 0.692 | 0.392 | 0.300 | 0.611 | 0.404 | 0.208 |
+| tt, 1.8 V, -40 C | 70 | fast | 0.523 | 0.265 | 0.258 | 0.424 | 0.266 | 0.158 |
+| tt, 1.8 V, -40 C | 70 | low power | 0.524 | 0.265 | 0.259 | 0.424 | 0.265 | 0.159 |
+| tt, 1.8 V, 105 C | 1 | fast | 0.808 | 0.550 | 0.257 | 0.751 | 0.568 | 0.183 |
+| tt, 1.8 V, 105 C | 1 | low power | 0.814 | 0.554 | 0.260 | 0.755 | 0.568 | 0.187 |
+| tt, 1.8 V, 105 C | 70 | fast | 0.598 | 0.360 | 0.238 | 0.521 | 0.360 | 0.162 |
+| tt, 1.8 V, 105 C | 70 | low power | 0.599 | 0.360 | 0.238 | 0.522 | 0.361 | 0.162 |
+| ss, 1.62 V, -40 C | 1 | fast | 1.075 | 0.576 | 0.499 | 0.941 | 0.594 | 0.348 |
+| ss, 1.62 V, -40 C | 1 | low power | 1.092 | 0.577 | 0.515 | 0.960 | 0.594 | 0.367 |
+| ss, 1.62 V, -40 C | 70 | fast | 0.797 | 0.383 | 0.414 | 0.635 | 0.383 | 0.252 |
+| ss, 1.62 V, -40 C | 70 | low power | 0.799 | 0.383 | 0.416 | 0.636 | 0.383 | 0.253 |
+| ss, 1.62 V, 105 C | 1 | fast | 1.178 | 0.791 | 0.387 | 1.089 | 0.809 | 0.280 |
+| ss, 1.62 V, 105 C | 1 | low power | 1.193 | 0.797 | 0.395 | 1.101 | 0.812 | 0.290 |
+| ss, 1.62 V, 105 C | 70 | fast | 0.858 | 0.509 | 0.349 | 0.748 | 0.509 | 0.239 |
+| ss, 1.62 V, 105 C | 70 | low power | 0.860 | 0.510 | 0.350 | 0.750 | 0.510 | 0.240 |
+| sf, 1.62 V, -40 C | 1 | fast | 0.918 | 0.430 | 0.488 | 0.789 | 0.448 | 0.341 |
+| sf, 1.62 V, -40 C | 1 | low power | 0.933 | 0.430 | 0.503 | 0.808 | 0.445 | 0.363 |
+| sf, 1.62 V, -40 C | 70 | fast | 0.678 | 0.292 | 0.386 | 0.506 | 0.293 | 0.214 |
+| sf, 1.62 V, -40 C | 70 | low power | 0.679 | 0.292 | 0.387 | 0.507 | 0.292 | 0.214 |
+| ff, 1.98 V, 105 C | 1 | fast | 0.606 | 0.412 | 0.194 | 0.564 | 0.429 | 0.135 |
+| ff, 1.98 V, 105 C | 1 | low power | 0.609 | 0.413 | 0.195 | 0.566 | 0.429 | 0.137 |
+| ff, 1.98 V, 105 C | 70 | fast | 0.452 | 0.272 | 0.180 | 0.391 | 0.273 | 0.119 |
+| ff, 1.98 V, 105 C | 70 | low power | 0.452 | 0.273 | 0.180 | 0.391 | 0.273 | 0.119 |
+
+DOUT rises through the output latch's stacked PMOS, so its share is 0.06 to 0.17 ns larger than
+when DOUT falls. The SA's phase is the same in both modes to within 6 ps; what fast mode gains is
+in the latch's share, where the forward-biased PMOS pair restores the rising side.
+
 ## Plots
 
 Made by `python3 scripts/plots.py SPEC --label "CI bc6cecc"` on that run's spec folder (`make plots`

@@ -120,8 +120,9 @@ own folder (their commands are in the notes).
 | R4-3, energy sat at 795 of 800 fJ | row energy_margin (760 fJ, tt); the split below; doc/notes/col-energy-margin.md (attempts A to E and P0 to P8 outside the SA) and doc/notes/sa-offset-spend.md (attempts 1 to 12 inside it) | 752.37 fJ at tt, column extracted (energy_per_read and energy_margin); 764.46 fJ with everything outside the SA done and nothing left there: the precharge pull-ups need their 2 um for the write restore (6.2 mV left at ss, -40 C; 12.4 mV with 1.8 um for 2.9 fJ), the generator has no room in its rows (-5.6 fJ moved the peak forward bias to 0.3994 V of 0.40) | CI bc6cecc; sim runs in the notes | met: 7.6 fJ under 760 after three attempts outside the SA and twelve inside it |
 | R4-3, the SA's share of its bitlines' differential | the slice prints sa_share_one_pct, sa_share_zero_pct and sa_share_min_pct at SAE | least of each slice's reads, column extracted: 75.2 % at tt, 76.2 % ss, 73.4 % ff, 66.7 % sf, 78.9 % fs | CI bc6cecc | shown; the rest is held on the mux's and the SA's input capacitance when SAE rises |
 | R5-6, the tail set the SA's own phase; its size was chosen without runs on the drawn column | eight tails drawn and run on the extracted column (doc/notes/sa-tail-choice.md); the sense benches print sa_phase_ns beside delay_ns; rows fast_mode_not_slower, regen_near_trip, model_integration_fast; fault sa_tail_drawn_long | every tail stronger than 1/0.25 makes fast mode slower than low power at 105 C (2/0.15 -1.47 %, 1/0.2 -0.08 %); 1/0.25 kept (extracted column throughout): SA phase 0.211 to 0.528 ns over the corners at the final sizes (sense_lp) (0.262 to 0.634 ns with 1/0.3), slowest sense delay 0.878 ns, ss, 105 C (0.992 ns with 1/0.3); the model's integration time 0.366 to 0.453 ns against its 0.60 ns budget; the fault (tail at L 0.6) is caught | CI bc6cecc; the scan as sim runs on 1b4ed95 with the tail changed | met |
-| R4-2 and R5-2, what fast mode buys, and that it is never slower | row fast_mode_not_slower (regen.gain_min_pct at least 0 %, every corner at -40 and 105 C); the datasheet's gain table (scripts/gain_table.py on the run) | least gain +0.044 % (ff, -40 C), column extracted; at 70 mV 0.04 to 0.21 %, at 1 mV 0.2 to 2.3 % (the datasheet's table) | CI bc6cecc | met, with no margin to speak of: the forward bias buys fast mode a fraction of a percent, and the 0.7/0.35 lvt PMOS pair is what keeps the gain above zero with the longer input pair (sa-offset-spend.md) |
+| R4-2 and R5-2, what fast mode buys, and that it is never slower | row fast_mode_not_slower (regen.gain_min_pct at least 0 %, every corner at -40 and 105 C); the datasheet's gain table (scripts/gain_table.py on the run) | least gain +0.044 % (ff, -40 C), column extracted; at 70 mV 0.04 to 0.21 %, at 1 mV 0.2 to 2.3 % (the datasheet's table); split by stage (the bench's phase_*_ns and latch_*_ns, CI e2e1d02), the SA's phase is the same in both modes to within 6 ps and the gain is in the output latch's share | CI bc6cecc | met, with no margin to speak of: the forward bias buys fast mode a fraction of a percent, and the 0.7/0.35 lvt PMOS pair is what keeps the gain above zero with the longer input pair (sa-offset-spend.md) |
 | R4-1, the offset held on its own draw only | row offset_sigma_150 (150 samples, 7.0 mV); the offset deck's bitlines total 250 fF (cbl_ff); each pair's share measured again at the new sizes (scripts/offset_shares.py) and written beside the devices | 5.77 mV over 150 samples (mean -0.30 mV), column extracted, whose first 50 are the locked row's draw: signoff runs the 150 samples once and judges the 50-sample rows (offset_sigma, offset_sigma_stretch) on samples 1 to 50, 4.85 mV (mean -1.46 mV); shares: NMOS latch pair 4.13 mV, input pair 3.60, mux PMOS 1.59, the rest under 0.2 each, root sum 5.72 mV (schematic column) | CI bc6cecc; shares sim on b09d84b's sizes | met; the 5 mV stretch row holds on its 50 samples (met, so not in signoff/pending) but not over 150 |
+| F5-3, 150 offset samples cost more CPU than first priced | `make run-times` on the CI runs (the run-time tables below) | offset bench 14.2 CPU-minutes for 150 samples, 5.1 to 9.5 s a sample (CI bc6cecc); the whole CI held to two cores 56 min 30 s (CI f9443d5) | CI bc6cecc, CI f9443d5 | met: inside the 90 minutes |
 | F4-3, the mux PMOS's width is an offset cost | the share table in hs_senseamp's comments | the mux PMOS (1.5/0.3) is the third share, 1.59 mV (schematic column); it stays as it is | sim on b09d84b's sizes | met: targets 760 fJ and 7.0 mV met one at a time |
 
 Energy by block at tt, fast mode, per read and column (fJ). The design: `make read-plots
@@ -342,5 +343,13 @@ on the otherwise idle machine: **56 min 30 s of wall time** (`/usr/bin/time`; `.
 56 min), 107.6 CPU-minutes (105.4 user, 2.2 system), SIGNOFF PASS on all three configurations with
 the locked limits compared, exit 0; the spec check of habsense took 2698 s and its faults 433 s.
 Its spec/values.csv equals CI bc6cecc's in every figure of all three configurations (sorted and
-compared line by line), so the figures above and in the datasheet hold for it. The commit after
-it changes doc/review.md and README.md only.
+compared line by line), so the figures above and in the datasheet hold for it.
+
+**CI e2e1d02**, the last run: `git clone . /tmp/clean && cd /tmp/clean && bash .ci/run` on commit
+e2e1d02, which adds the near-trip bench's split of each delay into the SA's phase and the latch's
+share (extra measures only), drops the met stretch row from signoff/pending and corrects
+documents: SIGNOFF PASS on all three configurations, exit 0, 18 min 58 s of wall time on 8 cores
+(114.6 CPU-minutes); the lock was not compared there, since no ../shared lies beside /tmp/clean
+(it passed in CI bc6cecc and CI f9443d5, and `signoff lock` passes on the project). Every row's
+worst figure equals CI bc6cecc's. It was not held to two cores; the two-core wall time is CI
+f9443d5's. The commit after it changes doc/ only.
