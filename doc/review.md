@@ -352,4 +352,4 @@ documents: SIGNOFF PASS on all three configurations, exit 0, 18 min 58 s of wall
 (114.6 CPU-minutes); the lock was not compared there, since no ../shared lies beside /tmp/clean
 (it passed in CI bc6cecc and CI f9443d5, and `signoff lock` passes on the project). Every row's
 worst figure equals CI bc6cecc's. It was not held to two cores; the two-core wall time is CI
-f9443d5's. The commit after it changes doc/ only.
+f9443d5's. The commits after it change doc/ and README.md only.
