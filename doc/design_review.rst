@@ -273,6 +273,12 @@ and F4-1, F4-2 and F4-4 (the flash mode) belong to the work that follows.
        its own instead of the whole well bench. Each bench's CPU minutes stand in the review
        table (`make run-times`), and `.ci/run` prints its own CPU time.
      - the review table's run times; the CPU time that `.ci/run` prints
+   * - DOC-1
+     - Sense delays and the model held only for the benches' SAE drivers and latch schematic;
+       DOUT's load and the row driver's timing went unstated.
+     - medium
+     - Conditions, DOUT's 10 fF and the and3b_4 driver named.
+     - datasheet, README
 
 Margin on offset and energy
 ---------------------------

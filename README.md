@@ -37,19 +37,20 @@ rows ask, the control logic is the kit-cell netlist that the OpenROAD flow build
 rtl/hs_ctrl.sv, and wire loads outside the drawn columns are estimates. Eight columns with a latch
 under each abut at the 5.00 um pitch into hs_columns8 (layout/hs_columns8.tcl), which has its own
 configuration and bench and is simulated extracted. Each figure names its netlist and the run that
-made it.
+made it, and each sense delay its SAE driver and output latch; in the slice, whose SAE comes from the
+control block, DOUT comes later than these (the datasheet, below its characteristics table).
 
 | figure | value | worst at | limit | netlist | run |
 |---|---|---|---|---|---|
-| sense delay, fast mode | 0.876 ns | ss, 105 C | 1.2 ns | column extracted | CI bc6cecc |
-| sense delay, low power | 0.878 ns | ss, 105 C | 1.6 ns | column extracted | CI bc6cecc |
-| the SA's own phase, SAE to its first output at VDD/2 | 0.211 to 0.528 ns | ss, 105 C | - | column extracted | CI bc6cecc |
+| sense delay, fast mode (SAE from a kit buf_8 with 60 ps source edges, output latch schematic, 10 fF on DOUT) | 0.876 ns | ss, 105 C | 1.2 ns | column extracted | CI bc6cecc |
+| sense delay, low power (as above) | 0.878 ns | ss, 105 C | 1.6 ns | column extracted | CI bc6cecc |
+| the SA's own phase, SAE to its first output at VDD/2 (as above) | 0.211 to 0.528 ns | ss, 105 C | - | column extracted | CI bc6cecc |
 | offset sigma, 50 samples (the locked draw) | 4.85 mV (mean -1.46 mV) | tt | 8 mV (stretch 5, met on this draw) | column extracted | CI bc6cecc |
 | offset sigma, 150 samples | 5.77 mV (mean -0.30 mV) | tt | 7.0 mV (project row) | column extracted | CI bc6cecc |
 | correct reads at 70 mV, both modes | all | every corner, 50 samples at tt | 100 % | column extracted | CI bc6cecc |
-| 1 mV read right inside the SAE window, both modes, both DOUT edges | all | every corner, -40 and 105 C | all | column extracted | CI bc6cecc |
-| fast mode's least gain over low power, 1 to 70 mV, both edges | +0.044 % | ff, -40 C | at least 0 % (project row) | column extracted | CI bc6cecc |
-| energy per read and column | 752.4 fJ | tt | 800 fJ; 760 fJ (project row) | column extracted | CI bc6cecc |
+| 1 mV read right inside the SAE window, both modes, both DOUT edges (SAE from a kit buf_4 with 60 ps source edges, output latch schematic, 10 fF on DOUT) | all | every corner, -40 and 105 C | all | column extracted | CI bc6cecc |
+| fast mode's least gain over low power, 1 to 70 mV, both edges (as above) | +0.044 % | ff, -40 C | at least 0 % (project row) | column extracted | CI bc6cecc |
+| energy per read and column (row driver: the datasheet's timing rules) | 752.4 fJ | tt | 800 fJ; 760 fJ (project row) | column extracted | CI bc6cecc |
 | read access | 1.659 ns | ss | 4.5 ns | column extracted | CI bc6cecc |
 | slice: wrong or unresolved bits | 0 | every corner | 0 | column extracted | CI bc6cecc |
 | least differential at SAE, slice | 75.3 mV | fs | 70 mV | column extracted | CI bc6cecc |
@@ -57,13 +58,13 @@ made it.
 | bitline total, sense benches | 243.7 to 256.4 fF | fs, 105 C | 237.5 to 262.5 fF (project row) | column extracted | CI bc6cecc |
 | column alone, correct read at 70 mV on 250 fF | all | every corner | all | column, generator and output latch extracted | CI bc6cecc |
 | eight-column array, correct reads at 70 mV, both modes | all eight columns | every corner | all (project row) | array and generator extracted | CI bc6cecc |
-| eight-column array, sense delay | 0.922 ns | ss | 1.2 ns (project row) | array and generator extracted | CI bc6cecc |
+| eight-column array, sense delay (SAE from a kit buf_8 with 60 ps source edges, drawn latches extracted, 10 fF on each DOUT) | 0.922 ns | ss | 1.2 ns (project row) | array and generator extracted | CI bc6cecc |
 | forward bias, fast mode | 0.284 V to 0.359 V | every corner, -40 to 105 C | 0.25 to 0.40 V | schematic | CI bc6cecc |
 | highest forward bias | 0.371 V | ff, 105 C | 0.40 V | schematic | CI bc6cecc |
 | lowest forward bias, reads and supply steps | 0.268 V | ss, -40 C | 0.25 V | schematic | CI bc6cecc |
 | well settling | 39.7 ns | sf, -40 C | 100 ns (target 50) | schematic | CI bc6cecc |
 | generator current, low power | 0.030 nA | sf, 105 C | 10 nA | schematic | CI bc6cecc |
-| model against transistors, sense delay | 4.17 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI bc6cecc |
+| model against transistors, sense delay (the fit's reads as the 1 mV row's) | 4.17 % worst | sf, at 27 C (the fit uses -40 and 105 C) | 15 % | model and column extracted | CI bc6cecc |
 | model's integration time, fast mode, at 27 C and 1.8 V | 0.453 ns | ss | 0.60 ns (project budget) | model fitted to the column extracted | CI bc6cecc |
 | control logic: failed checks, unknown outputs after reset | 0, 0 | - | 0, 0 | RTL with the model, Icarus | CI bc6cecc |
 | control logic through the OpenROAD flow: setup, hold slack, routing violations | 0.689 ns, 0.481 ns, 0 | slow and fast corners with 5 % derate | at least 0, at least 0, 0 | routed sky130hd netlist, the slice's control logic | CI bc6cecc |
@@ -107,7 +108,7 @@ The 5 mV stretch row is met on its own 50 samples (4.85 mV) but not over 150 (5.
 | CSEL | in | pair select of the 2:1 mux: followed while CLK is low, held while CLK is high |
 | WLT | in | wordline timing from the row decoder; starts the delay line |
 | BL0..BL15, BLB0..BLB15 | inout | bitline pairs, pair 2k and 2k+1 on column k |
-| DOUT0..DOUT7 | out | read data, held until the next read resolves |
+| DOUT0..DOUT7 | out | read data, held until the next read resolves; the sense delay figures assume 10 fF on each, so buffer DOUT close to the latch (datasheet, timing rules) |
 | SAE | out | sense enable, for the row driver |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -118,7 +119,9 @@ took the forward bias to 0.82 to 0.93 V (the design review's runs, case R3-3); w
 power-up without reset peaked at 0.316 to 0.374 V, under the 0.40 V limit (run no-reset e1c754e,
 doc/review.md), but only the power-up with reset is held to the limit in CI.
 
-The row driver must drop the wordline on SAE: WL = row select AND CLK AND NOT SAE. Row select and
+The row driver must drop the wordline on SAE: WL = row select AND CLK AND NOT SAE. The energy figure
+assumes the benches' driver, one kit and3b_4 a row with SAE on its inverted input; a slower one lets
+the bitlines fall further (the datasheet's timing rules give its wordline fall). Row select and
 WLT must fall early in CLK low, so that DLY is low before CLK rises, because a WLT held into the next
 cycle fires its sense enable at once. Change EMA, CSEL and row select early in CLK low: the mux
 follows CSEL at once, and its inputs need the rest of the precharge to settle. A read that follows

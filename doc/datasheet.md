@@ -24,19 +24,19 @@ doc/notes/sa-offset-spend.md).
 
 | figure | condition | min | typ (tt) | max | limit | netlist | row |
 |---|---|---|---|---|---|---|---|
-| sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners at -40 and 105 C | 0.395 ns | 0.537 / 0.610 ns (-40 / 105 C) | 0.876 ns (ss, 105 C) | 1.2 ns | column extracted | sense_delay_fast |
-| sense delay, low-power mode | as above | 0.395 ns | 0.537 / 0.611 ns | 0.878 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
-| the SA's own phase, SAE to its first output at VDD/2 | 70 mV, low power, all corners at -40 and 105 C (sa_phase_ns of the sense benches) | 0.211 ns (ff, -40 C) | 0.279 / 0.373 ns (-40 / 105 C) | 0.528 ns (ss, 105 C) | - | column extracted | - |
-| sense delay, eight-column array | 70 mV, both modes, worst column, every corner | 0.511 ns (ff) | 0.636 ns | 0.922 ns (ss) | 1.2 ns | array extracted | columns8_sense_delay |
+| sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners at -40 and 105 C; sense bench: SAE from a kit buf_8 driven by 60 ps source edges through 30 ohm, output latch schematic, 10 fF on DOUT | 0.395 ns | 0.537 / 0.610 ns (-40 / 105 C) | 0.876 ns (ss, 105 C) | 1.2 ns | column extracted | sense_delay_fast |
+| sense delay, low-power mode | as above (SAE from a kit buf_8, 60 ps source edges; output latch schematic; 10 fF on DOUT) | 0.395 ns | 0.537 / 0.611 ns | 0.878 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
+| the SA's own phase, SAE to its first output at VDD/2 | 70 mV, low power, all corners at -40 and 105 C, SAE as above (sa_phase_ns of the sense benches) | 0.211 ns (ff, -40 C) | 0.279 / 0.373 ns (-40 / 105 C) | 0.528 ns (ss, 105 C) | - | column extracted | - |
+| sense delay, eight-column array | 70 mV, both modes, worst column, every corner; SAE from a kit buf_8 driven by 60 ps source edges through 30 ohm, the drawn latches extracted with the array, 10 fF on each DOUT | 0.511 ns (ff) | 0.636 ns | 0.922 ns (ss) | 1.2 ns | array extracted | columns8_sense_delay |
 | offset, untrimmed, fast mode | 50 mismatch samples, tt (the locked draw) | -11.4 mV | mean -1.46 mV, sigma 4.85 mV | +9.9 mV | sigma 8 mV (stretch 5) | column extracted | offset_sigma, offset_sigma_stretch |
 | offset over 150 samples | 150 mismatch samples, tt; the first 50 are the row above | -18.1 mV | mean -0.30 mV, sigma 5.77 mV | +17.5 mV | sigma 7.0 mV (project row) | column extracted | offset_sigma_150 |
-| read at 1 mV | both modes, both DOUT edges, all corners at -40 and 105 C | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
-| fast mode's gain over low power | least over 1, 5, 20, 70 mV and both DOUT edges, all corners at -40 and 105 C | +0.044 % (ff, -40 C) | | +0.23 % | at least 0 % (project row) | column extracted | fast_mode_not_slower |
-| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells and delay line, fast mode, settled | 0.895 ns (ff) | 1.118 ns | 1.659 ns (ss) | 4.5 ns | column extracted | read_access |
+| read at 1 mV | both modes, both DOUT edges, all corners at -40 and 105 C; near-trip bench: SAE from a kit buf_4 driven by 60 ps source edges through 30 ohm with 10 fF on SAE, output latch schematic, 10 fF on DOUT | | right DOUT inside the SAE window everywhere | | every read | column extracted | regen_near_trip |
+| fast mode's gain over low power | least over 1, 5, 20, 70 mV and both DOUT edges, all corners at -40 and 105 C; near-trip bench, SAE and DOUT as above | +0.044 % (ff, -40 C) | | +0.23 % | at least 0 % (project row) | column extracted | fast_mode_not_slower |
+| read access, WL 50 % to DOUT 50 % | 16-column slice, own cells, delay line and control (SAE from the control block), fast mode, settled; output latch schematic, 10 fF on each DOUT | 0.895 ns (ff) | 1.118 ns | 1.659 ns (ss) | 4.5 ns | column extracted | read_access |
 | differential at SAE, least of all reads | slice, weak cell included, both modes and EMA settings | 75.3 mV (fs) | 101.6 mV | | 70 mV | column extracted | slice_differential |
 | the SA's share of its bitlines' differential at SAE | slice, least over the reads of each data | 66.7 % (sf) | 75.2 % | 79.8 % (fs) | - | column extracted | - |
 | differential at SAE, delay-line bench | weak cell read right after a mux switch, EMA 0, the delay line with its real load | 80.3 mV (fs) | 110.4 mV; mean less 3 sigma 97.1 mV (50 samples, mismatch in delay line and cells) | | 70 mV | column extracted | sedelay_differential, sedelay_differential_3sigma |
-| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks | | 752.4 fJ | | 800 fJ; 760 fJ (project row) | column extracted | energy_per_read, energy_margin |
+| energy per read and column | fast mode, 10 ns cycle, both pairs and 1/8 of shared blocks; the row driver of the timing rules | | 752.4 fJ | | 800 fJ; 760 fJ (project row) | column extracted | energy_per_read, energy_margin |
 | forward bias VDD - VNW, fast mode | eight wells, -40 / 27 / 105 C | 0.284 V (ss, -40 C) | | 0.359 V (ff, 105 C) | 0.25 to 0.40 V | schematic | well_forward_bias |
 | forward bias under mismatch | 50 samples, tt, settled (short deck) | 0.310 V | mean 0.320 V, sigma 5.5 mV | 0.332 V | 0.25 to 0.40 V | schematic | well_forward_bias_mismatch |
 | highest forward bias | power-up with reset, switches, eight columns firing, 100 mV supply steps | | | 0.371 V (ff, 105 C) | 0.40 V | schematic | well_forward_bias_peak |
@@ -47,6 +47,15 @@ doc/notes/sa-offset-spend.md).
 | bitline total, sense benches | measured from a known charge, every corner at -40 and 105 C | 243.7 fF (sf) | 249.5 / 250.2 fF | 256.4 fF (fs, 105 C) | 237.5 to 262.5 fF | column extracted | sense_fast_bitline, sense_lp_bitline |
 | area | drawn blocks | | hs_column 206.65 um2 (5.00 x 41.33 um, two cell pitches); hs_outlatch 27.88 um2 (5.00 x 5.575 um); hs_columns8 1876.2 um2 (40.00 x 46.91 um); hs_wellbias 2247.4 um2 (one a slice) | | | layout | - |
 
+The sense delays and the SA's phase above, the two tables below and the model come from benches
+that drive SAE from a kit buffer (buf_8; buf_4 in the near-trip bench) fed 60 ps source edges
+through 30 ohm and load each DOUT with a 10 fF capacitor; the output latch is its schematic in all
+of them but the array. In a slice as built, SAE comes from the control block (an and2_1 into a
+buf_4 that drives eight columns and the row gates) and the output latch is the drawn one: the
+control block's SAE and the drawn latch's extraction make DOUT later there than these figures. No bench of this project times
+SAE to DOUT in the slice with the latch extracted, so this datasheet gives no figure for it; time
+DOUT with margin over these figures, and keep DOUT's load as the timing rules give it.
+
 Fast mode buys little in this design: the StrongARM decides on its falling output through NMOS
 devices in series, and the forward-biased PMOS pair only restores the rising side (design review
 R4-2, R5-2; doc/notes/sa-fbb-benefit.md). The SA's tail and pairs are sized so that fast mode is
@@ -55,8 +64,9 @@ never the slower (doc/notes/sa-tail-choice.md, doc/notes/sa-offset-spend.md).
 ## Fast mode against low power (CI bc6cecc)
 
 Sense delay, SAE to DOUT at VDD/2, on the near-trip bench (the differential set at the SA
-inputs, generator on the well), in both modes and with both DOUT edges; the gain is
-100 (low power - fast) / low power. `python3 scripts/gain_table.py build/signoff/habsense
+inputs, generator on the well, SAE from a kit buf_4 driven by 60 ps source edges through 30 ohm
+with 10 fF on SAE, output latch schematic, 10 fF on DOUT), in both modes and with both DOUT
+edges; the gain is 100 (low power - fast) / low power. `python3 scripts/gain_table.py build/signoff/habsense
 --command "CI bc6cecc"` on the run's folder; the table below keeps tt, ss at -40 C, sf at -40 C
 and the corner of the least gain, ff (every corner at -40 and 105 C is in the run):
 
@@ -226,7 +236,18 @@ Density is not checked by signoff on these cells, which are not finished tiles.
 
 ## Timing rules for the user
 
-- The row driver drops the wordline on SAE: WL = row select AND CLK AND NOT SAE.
+- The row driver drops the wordline on SAE: WL = row select AND CLK AND NOT SAE. The energy figure
+  assumes the benches' driver: one kit sky130_fd_sc_hd__and3b_4 a row, SAE on its inverted input
+  A_N, CLK and row select on B and C, each wordline loaded by its 16 cells and no wire
+  capacitance, in the energy bench and the slice alike. In the slice at tt the wordline falls
+  0.182 ns after SAE (SAE 50 % rise to WL 50 % fall, worst read; wl_off_ns of `signoff sim
+  signoff/habsense.toml slice --corner tt` on commit 534fea3, column extracted). The bitlines keep
+  falling until WL falls, so a slower driver lets them fall further and can take a read past
+  800 fJ.
+- DOUT: every sense delay figure assumes a 10 fF capacitor on each DOUT, the benches' load. DOUT rises
+  through the output latch's stacked PMOS, so a heavier load lengthens its rising edge and can take
+  the sense delay past 1.2 ns at the slow, hot corner (ss, 1.62 V, 105 C). Buffer DOUT close to
+  the latch.
 - Row select and WLT fall early in CLK low, so that the delay line's output DLY is low before CLK
   rises; a WLT held into the next cycle fires its sense enable at once.
 - Change EMA, CSEL and row select early in CLK low (the benches change them 1 ns after CLK falls).
@@ -253,7 +274,11 @@ through the output latch's stacked PMOS, falling through one NMOS). DOUT takes t
 t_sense after SAE rises. Its defaults are the typical corner's fit; scripts/model_bench.py fits
 the 24 parameters to the extracted column at any corner (reads at 2, 10 and 70 mV at -40 and
 105 C and at -40 C 0.1 V lower) and judges the model at 27 C at 1, 5, 20 and 40 mV, which the fit
-did not use (CI bc6cecc):
+did not use (CI bc6cecc). Its reads are the near-trip bench's: SAE from a kit buf_4 driven by
+60 ps source edges through 30 ohm with 10 fF on SAE, the output latch schematic, 10 fF on DOUT.
+In the slice, the control block's SAE and the drawn latch's extraction make DOUT later than the
+model gives; no bench of this project measures by how much, so a system that times DOUT from the
+model must leave margin for it.
 
 | corner | worst error of the model's sense delay | t_int, fast mode, DOUT falling, at 27 C and 1.8 V |
 |---|---|---|
