@@ -122,7 +122,7 @@ own folder (their commands are in the notes).
 | R5-6, the tail set the SA's own phase; its size was chosen without runs on the drawn column | eight tails drawn and run on the extracted column (doc/notes/sa-tail-choice.md); the sense benches print sa_phase_ns beside delay_ns; rows fast_mode_not_slower, regen_near_trip, model_integration_fast; fault sa_tail_drawn_long | every tail stronger than 1/0.25 makes fast mode slower than low power at 105 C (2/0.15 -1.47 %, 1/0.2 -0.08 %); 1/0.25 kept (extracted column throughout): SA phase 0.211 to 0.528 ns over the corners at the final sizes (sense_lp) (0.262 to 0.634 ns with 1/0.3), slowest sense delay 0.878 ns, ss, 105 C (0.992 ns with 1/0.3); the model's integration time 0.366 to 0.453 ns against its 0.60 ns budget; the fault (tail at L 0.6) is caught | CI bc6cecc; the scan as sim runs on 1b4ed95 with the tail changed | met |
 | R4-2 and R5-2, what fast mode buys, and that it is never slower | row fast_mode_not_slower (regen.gain_min_pct at least 0 %, every corner at -40 and 105 C); the datasheet's gain table (scripts/gain_table.py on the run) | least gain +0.044 % (ff, -40 C), column extracted; at 70 mV 0.04 to 0.21 %, at 1 mV 0.2 to 2.3 % (the datasheet's table); split by stage (the bench's phase_*_ns and latch_*_ns, CI e2e1d02), the SA's phase is the same in both modes to within 6 ps and the gain is in the output latch's share | CI bc6cecc | met, with no margin to speak of: the forward bias buys fast mode a fraction of a percent, and the 0.7/0.35 lvt PMOS pair is what keeps the gain above zero with the longer input pair (sa-offset-spend.md) |
 | R4-1, the offset held on its own draw only | row offset_sigma_150 (150 samples, 7.0 mV); the offset deck's bitlines total 250 fF (cbl_ff); each pair's share measured again at the new sizes (scripts/offset_shares.py) and written beside the devices | 5.77 mV over 150 samples (mean -0.30 mV), column extracted, whose first 50 are the locked row's draw: signoff runs the 150 samples once and judges the 50-sample rows (offset_sigma, offset_sigma_stretch) on samples 1 to 50, 4.85 mV (mean -1.46 mV); shares: NMOS latch pair 4.13 mV, input pair 3.60, mux PMOS 1.59, the rest under 0.2 each, root sum 5.72 mV (schematic column) | CI bc6cecc; shares sim on b09d84b's sizes | met; the 5 mV stretch row holds on its 50 samples (met, so not in signoff/pending) but not over 150 |
-| F5-3, 150 offset samples cost more CPU than first priced | `make run-times` on the CI runs (the run-time tables below) | offset bench 14.2 CPU-minutes for 150 samples, 5.1 to 9.5 s a sample (CI bc6cecc); the whole CI held to two cores 56 min 30 s (CI f9443d5) | CI bc6cecc, CI f9443d5 | met: inside the 90 minutes |
+| F5-3, 150 offset samples cost more CPU than first priced | `make run-times` on the CI runs (the run-time tables below) | offset bench 14.2 CPU-minutes for 150 samples, 5.1 to 9.5 s a sample (CI bc6cecc); the whole CI held to two cores 56 min 30 s (CI f9443d5), and 80 min 2 s on a machine whose runs were about 1.4 times slower (CI 80e6373) | CI bc6cecc, CI f9443d5, CI 80e6373 | met: inside the 90 minutes |
 | F4-3, the mux PMOS's width is an offset cost | the share table in hs_senseamp's comments | the mux PMOS (1.5/0.3) is the third share, 1.59 mV (schematic column); it stays as it is | sim on b09d84b's sizes | met: targets 760 fJ and 7.0 mV met one at a time |
 
 Energy by block at tt, fast mode, per read and column (fJ). The design: `make read-plots
@@ -353,3 +353,35 @@ documents: SIGNOFF PASS on all three configurations, exit 0, 18 min 58 s of wall
 (it passed in CI bc6cecc and CI f9443d5, and `signoff lock` passes on the project). Every row's
 worst figure equals CI bc6cecc's. It was not held to two cores; the two-core wall time is CI
 f9443d5's. The commits after it change doc/ and README.md only.
+
+**CI 80e6373 on 2 cores** (issue "Documents: sense delay conditions, DOUT's load and the row
+driver's timing", which changes documents only): `.ci/run` on a clean clone of commit 80e6373 in
+/work/ci24, beside ../shared, with an empty HOME, held to two cores with `taskset -c 0,1` on this
+session's machine, otherwise idle: **80 min 2 s of wall time** (`/usr/bin/time`; `.ci/run` printed
+80 min), 154.8 CPU-minutes (151.9 user, 2.9 system, bash's `times`), SIGNOFF PASS on all three
+configurations with the locked limits compared, exit 0; the spec check of habsense took 3885 s and
+its faults 534 s. Every figure that the README and the datasheet quote equals this run's (read
+from its spec/values.csv and run logs); CI bc6cecc's values.csv is not on this machine, so the two
+files were not compared whole. The same decks ran about 1.4 times slower a run than in CI bc6cecc
+(slice 285.3 to 306.3 s a corner against 174.7 to 203.2 s), so the wall time is 21 minutes longer,
+still inside the 90 minutes. Each bench from `make run-times` on that run's folders:
+
+| bench | configuration | runs in CI | time a run | CPU minutes |
+|---|---|---|---|---|
+| slice | habsense | 5 corners | 285.3 to 306.3 s | 24.7 |
+| sense_lp | habsense | 65 (corners and temperatures, 50 samples at tt) | 11.7 to 30.9 s | 20.5 |
+| sense_fast | habsense | 65 | 12.1 to 31.3 s | 18.0 |
+| wellbias | habsense | 15 (corners and temperatures) | 59.6 to 84.4 s | 17.3 |
+| offset | habsense | 150 samples at tt | 5.4 to 10.2 s | 17.1 |
+| sedelay | habsense | 55 (5 corners, 50 samples at tt) | 8.4 to 18.1 s | 10.6 |
+| model | habsense | 5 corners | 80.8 to 111.0 s | 7.8 |
+| wellbias_mismatch | habsense | 50 samples at tt | 5.8 to 14.1 s | 7.4 |
+| columns8 | hs_columns8 | 5 corners | 68.5 to 90.1 s | 6.9 |
+| regen | habsense | 10 (corners and temperatures) | 10.8 to 18.2 s | 2.4 |
+| energy | habsense | tt | 120.7 s | 2.0 |
+| flow | habsense | 1 | 75.1 s | 1.3 |
+| column | hs_column | 5 corners | 13.5 to 17.4 s | 1.2 |
+| logic | habsense | 1 | 0.2 s | 0.0 |
+| faults: column_unresolved_read (slice), sa_tail_drawn_long (model), sedelay_starving_too_wide (sedelay), ctrl_mode_on_clk_rise (logic) | habsense | 1, 5, 5, 1 | - | 6.7, 7.7, 1.0, 0.0 |
+
+The benches add up to 152.5 CPU-minutes, faults included.
