@@ -91,8 +91,12 @@ again for the array, the trimmed bitlines or the resized SA. The datasheet (doc/
 gives typical values, the gain of fast mode over low power, the idle current and plots;
 doc/review.md answers the design reviews case by case.
 
-What is open stands in signoff/pending: the delay line's bench at fs under mismatch gives 66.96 mV at mean less three sigma
-against the 70 mV target (the row is at tt, 97.1 mV, met; doc/notes/sedelay-fs-mismatch-margin.md).
+What is open stands in signoff/pending. The delay line's bench at fs under mismatch gives 66.96 mV
+at mean less three sigma against the 70 mV target (the row is at tt, 97.1 mV, met;
+doc/notes/sedelay-fs-mismatch-margin.md). Not built yet: the flash mode (its cell, reference, SAE
+timer and rows), the faster output latch with its share row (up to 0.416 ns at 70 mV against the
+plan's 0.15 ns, CI e2e1d02), the folded generator layout and the p-well generator; the crossing
+corners were not run again and the column script's unused ABBA branch is still there.
 
 The 5 mV stretch row is met on its own 50 samples (4.85 mV) but not over 150 (5.77 mV), so a fresh
 50-sample draw misses it more often than not; as a met row it is not in signoff/pending.

@@ -99,7 +99,7 @@ Also asked by the issue that drew the column:
 
 doc/design_review.rst keeps the cases of this review that concern the column as an array and CI's
 budget; R4-1 to R4-3 (offset and energy margin, the gain of fast mode) stand in the next section
-with F4-3 and R5-6. F4-1, F4-2 and F4-4 (the flash mode) are not built yet.
+with F4-3 and R5-6. F4-1, F4-2 and F4-4 (the flash mode) are not built yet (signoff/pending: hs_flashcell, flash_reference, flash_sae_timer, flash_rows).
 
 | case | shown by | figure | run | status |
 |---|---|---|---|---|
@@ -139,6 +139,20 @@ energy deck with more ammeters, was run at the 764.46 fJ design before the SA's 
 | well-bias generator, one eighth | 42.3 | 42.4 | 42.4 |
 | delay line, one eighth | 15.2 | 13.3 | 13.4 |
 | per read and column | 802.5 | 764.5 | 752.4 |
+
+## The array review's other cases (R5-1, F5-1, F5-2, R5-3, R5-4, R5-5, R5-7)
+
+Cases of the array's review that the margin work did not take. Each open one stands in
+signoff/pending under its own key.
+
+| case | shown by | figure | run | status |
+|---|---|---|---|---|
+| R5-1 and F5-1, the output latch takes up to half of the sense delay; a faster latch must keep each SA output on reset-every-cycle gates | the near-trip bench's latch_*_ns (the datasheet's delay by stage) | the latch's share up to 0.416 ns at 70 mV and 0.515 ns at 1 mV (ss, -40 C, DOUT rising, low power), against the plan's 0.15 ns | CI e2e1d02 | open: the latch is not redesigned, and neither the share row nor the held-state trip check is built (pending latch_share) |
+| F5-2, a p-well bias from the present reference follows the supply | not built | - | - | open, the plan's later piece (pending pwell_generator) |
+| R5-3, CI's budget is its wall time held to two cores | `taskset -c 0,1 .ci/run` on a clean clone, each bench's CPU minutes (run times below) | 56 min 30 s (CI f9443d5); 80 min 2 s on a machine whose runs were about 1.4 times slower (CI 80e6373) | CI f9443d5, CI 80e6373 | met: inside 90 minutes |
+| R5-4, the crossing corners are from commit de35967 | doc/crossings.md | 78 of 78 met on de35967 | crossings de35967 | open: not run again for the array, the trimmed bitlines, the flow's netlist or the resized SA (pending crossings_rerun) |
+| R5-5, an ABBA branch that no finger size takes in layout/hs_column.tcl | reading the script | the branch is still there | - | open (pending hs_column_abba_branch) |
+| R5-7, the drawn generator is larger than the array it serves | the datasheet's areas | hs_wellbias 2247.4 um2 against hs_columns8 1876.2 um2 | CI 80e6373 | open: the resistor string is not folded (pending wellbias_layout_fold) |
 
 ## Findings from the runs
 
