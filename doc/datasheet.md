@@ -25,7 +25,7 @@ doc/notes/sa-offset-spend.md).
 | figure | condition | min | typ (tt) | max | limit | netlist | row |
 |---|---|---|---|---|---|---|---|
 | sense delay, SAE to DOUT, fast mode | 70 mV at the SA, all corners at -40 and 105 C; sense bench: SAE from a kit buf_8 driven by 60 ps source edges through 30 ohm, output latch schematic, 10 fF on DOUT | 0.395 ns | 0.537 / 0.610 ns (-40 / 105 C) | 0.876 ns (ss, 105 C) | 1.2 ns | column extracted | sense_delay_fast |
-| sense delay, low-power mode | as above (SAE from a kit buf_8, 60 ps source edges; output latch schematic; 10 fF on DOUT) | 0.395 ns | 0.537 / 0.611 ns | 0.878 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
+| sense delay, low-power mode | as above | 0.395 ns | 0.537 / 0.611 ns | 0.878 ns (ss, 105 C) | 1.6 ns | column extracted | sense_delay_lp |
 | the SA's own phase, SAE to its first output at VDD/2 | 70 mV, low power, all corners at -40 and 105 C, SAE as above (sa_phase_ns of the sense benches) | 0.211 ns (ff, -40 C) | 0.279 / 0.373 ns (-40 / 105 C) | 0.528 ns (ss, 105 C) | - | column extracted | - |
 | sense delay, eight-column array | 70 mV, both modes, worst column, every corner; SAE from a kit buf_8 driven by 60 ps source edges through 30 ohm, the drawn latches extracted with the array, 10 fF on each DOUT | 0.511 ns (ff) | 0.636 ns | 0.922 ns (ss) | 1.2 ns | array extracted | columns8_sense_delay |
 | offset, untrimmed, fast mode | 50 mismatch samples, tt (the locked draw) | -11.4 mV | mean -1.46 mV, sigma 4.85 mV | +9.9 mV | sigma 8 mV (stretch 5) | column extracted | offset_sigma, offset_sigma_stretch |
@@ -48,13 +48,13 @@ doc/notes/sa-offset-spend.md).
 | area | drawn blocks | | hs_column 206.65 um2 (5.00 x 41.33 um, two cell pitches); hs_outlatch 27.88 um2 (5.00 x 5.575 um); hs_columns8 1876.2 um2 (40.00 x 46.91 um); hs_wellbias 2247.4 um2 (one a slice) | | | layout | - |
 
 The sense delays and the SA's phase above, the two tables below and the model come from benches
-that drive SAE from a kit buffer (buf_8; buf_4 in the near-trip bench) fed 60 ps source edges
-through 30 ohm and load each DOUT with a 10 fF capacitor; the output latch is its schematic in all
-of them but the array. In a slice as built, SAE comes from the control block (an and2_1 into a
-buf_4 that drives eight columns and the row gates) and the output latch is the drawn one: the
-control block's SAE and the drawn latch's extraction make DOUT later there than these figures. No bench of this project times
-SAE to DOUT in the slice with the latch extracted, so this datasheet gives no figure for it; time
-DOUT with margin over these figures, and keep DOUT's load as the timing rules give it.
+that drive SAE from a kit buffer fed 60 ps source edges and keep the output latch as its schematic
+(the array excepted); each names its bench and driver. In a slice as built, SAE comes from the
+control block (an and2_1 into a buf_4 that drives eight columns and the row gates) and the output
+latch is the drawn one: the control block's SAE and the drawn latch's extraction make DOUT later
+there than these figures. No bench of this project times SAE to DOUT in the slice with the latch
+extracted, so this datasheet gives no figure for it; time DOUT with margin over these figures, and
+keep DOUT's load as the timing rules give it.
 
 Fast mode buys little in this design: the StrongARM decides on its falling output through NMOS
 devices in series, and the forward-biased PMOS pair only restores the rising side (design review
@@ -66,8 +66,8 @@ never the slower (doc/notes/sa-tail-choice.md, doc/notes/sa-offset-spend.md).
 Sense delay, SAE to DOUT at VDD/2, on the near-trip bench (the differential set at the SA
 inputs, generator on the well, SAE from a kit buf_4 driven by 60 ps source edges through 30 ohm
 with 10 fF on SAE, output latch schematic, 10 fF on DOUT), in both modes and with both DOUT
-edges; the gain is 100 (low power - fast) / low power. `python3 scripts/gain_table.py build/signoff/habsense
---command "CI bc6cecc"` on the run's folder; the table below keeps tt, ss at -40 C, sf at -40 C
+edges; the gain is 100 (low power - fast) / low power. `python3 scripts/gain_table.py
+build/signoff/habsense --command "CI bc6cecc"` on the run's folder; the table below keeps tt, ss at -40 C, sf at -40 C
 and the corner of the least gain, ff (every corner at -40 and 105 C is in the run):
 
 | Corner | dV (mV) | DOUT rise: fast | low power | gain % | DOUT fall: fast | low power | gain % |
@@ -244,10 +244,10 @@ Density is not checked by signoff on these cells, which are not finished tiles.
   signoff/habsense.toml slice --corner tt` on commit 534fea3, column extracted). The bitlines keep
   falling until WL falls, so a slower driver lets them fall further and can take a read past
   800 fJ.
-- DOUT: every sense delay figure assumes a 10 fF capacitor on each DOUT, the benches' load. DOUT rises
-  through the output latch's stacked PMOS, so a heavier load lengthens its rising edge and can take
-  the sense delay past 1.2 ns at the slow, hot corner (ss, 1.62 V, 105 C). Buffer DOUT close to
-  the latch.
+- DOUT: every sense delay figure assumes a 10 fF capacitor on each DOUT, the benches' load. DOUT
+  rises through the output latch's stacked PMOS, so a heavier load lengthens its rising edge and
+  can take the sense delay past 1.2 ns at the slow, hot corner (ss, 1.62 V, 105 C). Buffer DOUT
+  close to the latch.
 - Row select and WLT fall early in CLK low, so that the delay line's output DLY is low before CLK
   rises; a WLT held into the next cycle fires its sense enable at once.
 - Change EMA, CSEL and row select early in CLK low (the benches change them 1 ns after CLK falls).
